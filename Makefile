@@ -1,0 +1,47 @@
+# -----------------------------------------------------------------------------
+# Makefile    build, test and sign-off targets of lifra
+# -----------------------------------------------------------------------------
+
+PYTHON ?= python3
+
+.PHONY: all gmid
+all: gmid logic
+
+gmid: build/gmid/.done
+build/gmid/.done: tools/gmid.py
+	$(PYTHON) tools/gmid.py --out build/gmid
+	touch $@
+
+# -----------------------------------------------------------------------------
+# Logic as kit cells
+# -----------------------------------------------------------------------------
+
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LOGIC     := lifra_sequencer lifra_counter
+
+.SECONDARY:
+
+.PHONY: logic
+logic: $(LOGIC:%=build/logic/%.sp)
+
+LIBERTY   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+build/logic/%.json: rtl/%.sv tools/synth.ys
+	mkdir -p build/logic
+	sed -e 's|$${TOP}|$*|g' -e 's|$${SOURCE}|$<|g' -e 's|$${OUT}|build/logic|g' \
+	    -e 's|$${LIBERTY}|$(LIBERTY)|g' tools/synth.ys > build/logic/$*.ys
+	TMPDIR=/tmp yosys -q -s build/logic/$*.ys -l build/logic/$*.log
+
+build/logic/%.sp: build/logic/%.json tools/json2spice.py
+	$(PYTHON) tools/json2spice.py $< $* --kit $(KIT_CELLS) --out $@
+
+# -----------------------------------------------------------------------------
+# Tests and runs
+# -----------------------------------------------------------------------------
+
+.PHONY: test converter
+test:
+	$(PYTHON) -m pytest -q tests
+
+converter: logic
+	signoff sim signoff/lifra.toml top --corner typical

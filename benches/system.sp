@@ -1,0 +1,72 @@
+lifra system: packets over 256 clocks at the typical input
+
+.param vin=0.25
+
+* -----------------------------------------------------------------------------
+* Supplies
+* -----------------------------------------------------------------------------
+VAVDD   AVDD    0  pwl(0 0 2u {vdd})
+VDVDD   DVDD    0  pwl(0 0 2u {vdd})
+VAVSS   AVSS    0  0
+VDVSS   DVSS    0  0
+
+* -----------------------------------------------------------------------------
+* Input and references through 100 ohm
+* -----------------------------------------------------------------------------
+VVIN    VIN_S   0  {vcm+vin}
+RVIN    VIN_S   VIN       100
+VVCM    VCM_S   0  {vcm}
+RVCM    VCM_S   VCM       100
+VDUMP   DUMP_S  0  {vcm}
+RDUMP   DUMP_S  VCM_DUMP  100
+VREFP   REFP_S  0  {vcm+vref}
+RREFP   REFP_S  VREFP     100
+VREFN   REFN_S  0  {vcm-vref}
+RREFN   REFN_S  VREFN     100
+
+* -----------------------------------------------------------------------------
+* Clock and logic inputs, 5 ns edges through 100 ohm
+* -----------------------------------------------------------------------------
+VCLK    CLK_S   0  pulse(0 {vdd} 3.5u 5n 5n 495n 1u)
+RCLK    CLK_S   CLK       100
+VRST    RST_S   0  pwl(0 0 10.2u 0 10.205u {vdd})
+RRST    RST_S   RESET_N   100
+VTEST   TEST_S  0  0
+RTEST   TEST_S  TEST      100
+VCHOP   CHOPEN_S 0 {vdd}
+RCHOP   CHOPEN_S CHOP_EN  100
+
+* -----------------------------------------------------------------------------
+* Converter core, loaded as by the counter
+* -----------------------------------------------------------------------------
+.include cells/lifra_integrator.sp
+.include cells/lifra_core.sp
+XCORE   AVDD AVSS DVDD DVSS VIN VCM VCM_DUMP VREFP VREFN CLK RESET_N TEST CHOP_EN
++       PULSE_UP PULSE_DOWN OVERLOAD_EVENT  lifra_core
+CLUP    PULSE_UP        DVSS  5f
+CLDOWN  PULSE_DOWN      DVSS  5f
+CLOVL   OVERLOAD_EVENT  DVSS  3f
+
+.options klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(CLK_S) v(xcore.zero) v(PULSE_UP) v(PULSE_DOWN) v(VIN_S) v(VCM_S) v(REFP_S) v(REFN_S) v(xcore.out)
+tran 10n 272u 0 100n
+let clk = v(CLK_S)
+let zero = v(xcore.zero)
+let pulse_up = v(PULSE_UP)
+let pulse_down = v(PULSE_DOWN)
+let vin = v(VIN_S)
+let vcm = v(VCM_S)
+let vrefp = v(REFP_S)
+let vrefn = v(REFN_S)
+let out = v(xcore.out)
+wrdata packets.txt clk zero pulse_up pulse_down vin vcm vrefp vrefn out
+meas tran out_min min v(xcore.out) from=20u to=272u
+meas tran out_max max v(xcore.out) from=20u to=272u
+echo "out_min_v = $&out_min"
+echo "out_max_v = $&out_max"
+.endc
+.end

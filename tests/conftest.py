@@ -1,0 +1,10 @@
+# -----------------------------------------------------------------------------
+# conftest.py    import path for the project's scripts
+# -----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+for folder in ("benches", "tools", "model"):
+    sys.path.insert(0, str(ROOT / folder))
