@@ -39,8 +39,11 @@ build/logic/%.sp: build/logic/%.json tools/json2spice.py
 # Tests and runs
 # -----------------------------------------------------------------------------
 
-.PHONY: test converter
-test:
+.PHONY: setup test converter
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 converter: logic

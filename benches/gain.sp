@@ -1,6 +1,6 @@
 lifra gain: reset-packet charge against the balanced input charge
 
-* A packet every slots slots balances vin = vref/slots. Run A has the
+* One packet in every (slots) slots balances vin = vref/slots. Run A has the
 * pattern, run B has none, and both sample OUT at mid-clock over the same
 * whole chopper periods and packet periods.
 .param vin=0.25
@@ -23,7 +23,7 @@ VTEND   TEND   0 {tend}
 .control
 set num_threads=1
 save v(OUT) v(TSTART) v(TEND)
-tran 10n 38u 0 50n
+tran 10n 30u 0 50n
 let start = v(TSTART)[0]
 let end = v(TEND)[0]
 meas tran out_a_start find v(OUT) at=$&start
@@ -32,7 +32,7 @@ echo "out_a_start = $&out_a_start"
 echo "out_a_end = $&out_a_end"
 alterparam pattern=0
 reset
-tran 10n 38u 0 50n
+tran 10n 30u 0 50n
 let start = v(TSTART)[0]
 let end = v(TEND)[0]
 meas tran out_b_start find v(OUT) at=$&start

@@ -6,7 +6,7 @@
 * comparators strobe on rising edges. The including deck sets vin, test,
 * fire_up, fire_down (0 or 1) and slots (slots from one packet to the next).
 
-.param tzero=20u
+.param tzero=12u
 .param period={2u*slots}
 
 * -----------------------------------------------------------------------------
@@ -34,7 +34,7 @@ RREFN   REFN_S  VREFN     100
 * -----------------------------------------------------------------------------
 * Timing signals, 5 ns edges through 100 ohm
 * -----------------------------------------------------------------------------
-VCLK    CLK_S   0  pulse(0 {vdd} {tzero-19.5u} 5n 5n 495n 1u)
+VCLK    CLK_S   0  pulse(0 {vdd} {tzero-11.5u} 5n 5n 495n 1u)
 RCLK    CLK_S   CLK       100
 VZERO   ZERO_S  0  pwl(0 {vdd} {tzero} {vdd} {tzero+5n} 0)
 RZERO   ZERO_S  ZERO      100

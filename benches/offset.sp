@@ -1,7 +1,7 @@
 lifra offset: input-referred offset with TEST high, chopper on
 
 * Run A shorts the input to VCM through the TEST mux, run B applies a 1 mV
-* step. Both sample OUT at mid-clock over the same ten chopper periods.
+* step. Both sample OUT at mid-clock over the same five chopper periods.
 .param vin=0
 .param test=1
 .param fire_up=0
@@ -14,21 +14,21 @@ lifra offset: input-referred offset with TEST high, chopper on
 .control
 set num_threads=1
 save v(OUT) v(VIN_S) v(VCM_S)
-tran 10n 62u 0 50n
-meas tran out_a_start find v(OUT) at=21.5u
-meas tran out_a_end find v(OUT) at=61.5u
+tran 10n 34u 0 50n
+meas tran out_a_start find v(OUT) at=13.5u
+meas tran out_a_end find v(OUT) at=33.5u
 echo "out_a_start = $&out_a_start"
 echo "out_a_end = $&out_a_end"
 alterparam test=0
 alterparam vin=1m
 reset
-tran 10n 62u 0 50n
-meas tran out_b_start find v(OUT) at=21.5u
-meas tran out_b_end find v(OUT) at=61.5u
+tran 10n 34u 0 50n
+meas tran out_b_start find v(OUT) at=13.5u
+meas tran out_b_end find v(OUT) at=33.5u
 echo "out_b_start = $&out_b_start"
 echo "out_b_end = $&out_b_end"
-meas tran vin_b find v(VIN_S) at=61.5u
-meas tran vcm_b find v(VCM_S) at=61.5u
+meas tran vin_b find v(VIN_S) at=33.5u
+meas tran vcm_b find v(VCM_S) at=33.5u
 let step = (vin_b - vcm_b) * 1e6
 echo "step_uv = $&step"
 .endc

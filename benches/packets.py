@@ -9,9 +9,13 @@ clk, zero, pulse_up, pulse_down and the bench sources vin, vcm, vrefp, vrefn,
 and for the whole macro also count_0 to count_11. The ideal count over N
 clocks is N*vin/(2*vref) with vin = VIN - VCM and vref = (VREFP - VREFN)/2.
 
-  packets   packets started in the 256 clocks from the first slot after ZERO
-            opens, counted from the PULSE outputs
+  packets   packets started in 256 clocks, counted from the PULSE outputs,
+            from the first slot 32 clocks after ZERO opens
   capture   the signed COUNT that the macro holds at the end of the run
+
+The window starts 32 clocks after ZERO opens because ZERO leaves OUT at VCM,
+0.2 V (two packets of charge) from either threshold, and a window that holds
+that first approach reads about two counts short.
 """
 
 import os
@@ -19,6 +23,7 @@ import sys
 from pathlib import Path
 
 CLOCKS = 256
+SETTLE = 32
 
 
 def read_table(path):
@@ -88,13 +93,13 @@ def packet_error(table):
     if not openings:
         raise ValueError("ZERO never opens")
     period = clock_period(table)
-    start = openings[0] - period / 2
+    start = openings[0] - period / 2 + SETTLE * period
     end = start + CLOCKS * period
     if time[-1] < end + period:
         raise ValueError("the run ends before the counting window does")
     ups = [t for t in crossings(time, column(table, "pulse_up"), level, True) if start <= t < end]
     downs = [t for t in crossings(time, column(table, "pulse_down"), level, True) if start <= t < end]
-    return len(ups) - len(downs) - ideal_count(table, openings[0])
+    return len(ups) - len(downs) - ideal_count(table, start)
 
 
 def captured_count(table):

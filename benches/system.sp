@@ -1,4 +1,4 @@
-lifra system: packets over 256 clocks at the typical input
+lifra system: packets over 256 clocks, counted 32 clocks after ZERO opens
 
 .param vin=0.25
 
@@ -27,7 +27,10 @@ RREFN   REFN_S  VREFN     100
 * -----------------------------------------------------------------------------
 * Clock and logic inputs, 5 ns edges through 100 ohm
 * -----------------------------------------------------------------------------
-VCLK    CLK_S   0  pulse(0 {vdd} 3.5u 5n 5n 495n 1u)
+* The clock's 5 ns edges carry a point every nanosecond. With a plain pulse
+* the solver took 1.7 ns steps across an edge and flipped a flip-flop that
+* the edge had not yet reached; 1 ns steps keep every state.
+VCLK    CLK_S   0  pwl(0 0 0.5u 0 501n {vdd*1/5} 502n {vdd*2/5} 503n {vdd*3/5} 504n {vdd*4/5} 505n {vdd*5/5} 995n {vdd} 996n {vdd*4/5} 997n {vdd*3/5} 998n {vdd*2/5} 999n {vdd*1/5} 1000n {vdd*0/5} r=0 td=3u)
 RCLK    CLK_S   CLK       100
 VRST    RST_S   0  pwl(0 0 10.2u 0 10.205u {vdd})
 RRST    RST_S   RESET_N   100
@@ -47,13 +50,13 @@ CLUP    PULSE_UP        DVSS  5f
 CLDOWN  PULSE_DOWN      DVSS  5f
 CLOVL   OVERLOAD_EVENT  DVSS  3f
 
-.options klu
+.options klu bypass=1
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(CLK_S) v(xcore.zero) v(PULSE_UP) v(PULSE_DOWN) v(VIN_S) v(VCM_S) v(REFP_S) v(REFN_S) v(xcore.out)
-tran 10n 272u 0 100n
+tran 10n 304u 0 100n
 let clk = v(CLK_S)
 let zero = v(xcore.zero)
 let pulse_up = v(PULSE_UP)
@@ -64,8 +67,8 @@ let vrefp = v(REFP_S)
 let vrefn = v(REFN_S)
 let out = v(xcore.out)
 wrdata packets.txt clk zero pulse_up pulse_down vin vcm vrefp vrefn out
-meas tran out_min min v(xcore.out) from=20u to=272u
-meas tran out_max max v(xcore.out) from=20u to=272u
+meas tran out_min min v(xcore.out) from=45u to=304u
+meas tran out_max max v(xcore.out) from=45u to=304u
 echo "out_min_v = $&out_min"
 echo "out_max_v = $&out_max"
 .endc

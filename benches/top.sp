@@ -27,15 +27,18 @@ RREFN   REFN_S  VREFN     100
 * -----------------------------------------------------------------------------
 * Clock and logic inputs, 5 ns edges through 100 ohm
 * -----------------------------------------------------------------------------
-* SAMPLE rises before the first falling edge after reset, so the first
-* capture falls on the edge that opens ZERO and the window that follows
-* holds every packet of the next 256 clocks.
-VCLK    CLK_S    0  pulse(0 {vdd} 3.5u 5n 5n 495n 1u)
+* ZERO opens on the third falling edge after RESET_N rises (13 us). The first
+* SAMPLE is captured 32 clocks later, once OUT has left VCM for its
+* threshold, and the second one 256 clocks after that.
+* The clock's 5 ns edges carry a point every nanosecond. With a plain pulse
+* the solver took 1.7 ns steps across an edge and flipped a flip-flop that
+* the edge had not yet reached; 1 ns steps keep every state.
+VCLK    CLK_S   0  pwl(0 0 0.5u 0 501n {vdd*1/5} 502n {vdd*2/5} 503n {vdd*3/5} 504n {vdd*4/5} 505n {vdd*5/5} 995n {vdd} 996n {vdd*4/5} 997n {vdd*3/5} 998n {vdd*2/5} 999n {vdd*1/5} 1000n {vdd*0/5} r=0 td=3u)
 RCLK    CLK_S    CLK       100
 VRST    RST_S    0  pwl(0 0 10.2u 0 10.205u {vdd})
 RRST    RST_S    RESET_N   100
-VSAMPLE SAMPLE_S 0  pwl(0 0 10.4u 0 10.405u {vdd} 12.4u {vdd} 12.405u 0
-+                       266.4u 0 266.405u {vdd} 268.4u {vdd} 268.405u 0)
+VSAMPLE SAMPLE_S 0  pwl(0 0 42.4u 0 42.405u {vdd} 44.4u {vdd} 44.405u 0
++                       298.4u 0 298.405u {vdd} 300.4u {vdd} 300.405u 0)
 RSAMPLE SAMPLE_S SAMPLE    100
 VTEST   TEST_S   0  0
 RTEST   TEST_S   TEST      100
@@ -68,7 +71,7 @@ CLOVL   OVERLOAD    DVSS  10f
 CLUP    PULSE_UP    DVSS  10f
 CLDOWN  PULSE_DOWN  DVSS  10f
 
-.options klu
+.options klu bypass=1
 .control
 set num_threads=1
 set wr_singlescale
@@ -76,14 +79,14 @@ set wr_vecnames
 save v(CLK_S) v(xlifra.xcore.zero) v(PULSE_UP) v(PULSE_DOWN) v(VIN_S) v(VCM_S) v(REFP_S) v(REFN_S)
 save v(C0) v(C1) v(C2) v(C3) v(C4) v(C5) v(C6) v(C7) v(C8) v(C9) v(C10) v(C11) v(OVERLOAD) v(OVERFLOW)
 save i(VAVDD) i(VDVDD)
-tran 10n 272u 0 100n
+tran 10n 304u 0 100n
 
 * supply current over the counting window
-meas tran iavdd avg i(VAVDD) from=12.5u to=266.5u
-meas tran idvdd avg i(VDVDD) from=12.5u to=266.5u
+meas tran iavdd avg i(VAVDD) from=45.5u to=301.5u
+meas tran idvdd avg i(VDVDD) from=45.5u to=301.5u
 let idd = -(iavdd + idvdd) * 1e6
 echo "idd_ua = $&idd"
-meas tran overload_v find v(OVERLOAD) at=271u
+meas tran overload_v find v(OVERLOAD) at=303u
 echo "overload_v = $&overload_v"
 
 let clk = v(CLK_S)

@@ -27,7 +27,11 @@ XBIAS   AVDD AVSS IBIAS_AMP IBIAS_HIGH IBIAS_LOW                     lifra_bias
 * -----------------------------------------------------------------------------
 * Sequencer
 * -----------------------------------------------------------------------------
-XSEQ    DVDD DVSS CLK RESET_N CHOP_EN COMPARE_HIGH COMPARE_LOW FIRE_UP FIRE_DOWN
+* The flip-flops see CLK through a kit clock buffer. The pin's 5 ns edges are
+* beyond the cells' 1.5 ns transition limit, and the master-slave pairs race
+* through on such an edge.
+XCKSEQ  CLK DVSS DVSS DVDD DVDD CLK_SEQ  sky130_fd_sc_hd__clkbuf_2
+XSEQ    DVDD DVSS CLK_SEQ RESET_N CHOP_EN COMPARE_HIGH COMPARE_LOW FIRE_UP FIRE_DOWN
 +       CHOP ZERO PULSE_UP PULSE_DOWN OVERLOAD_EVENT  lifra_sequencer
 
 * wire loads

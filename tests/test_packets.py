@@ -51,23 +51,35 @@ def waveform(path, vin, ups, downs, count=None, zero_open=10.5e-6, end=300e-6):
 
 
 def test_half_scale_exact(tmp_path):
-    waveform(tmp_path / "p.txt", 0.25, ups=range(0, 128, 2), downs=[])
+    waveform(tmp_path / "p.txt", 0.25, ups=range(0, 200, 2), downs=[], end=330e-6)
     assert packets.packet_error(packets.read_table(tmp_path / "p.txt")) == pytest.approx(0, abs=1e-6)
 
 
 def test_window_is_256_clocks(tmp_path):
     # a packet in every slot, before and after the window too: 128 counted
-    waveform(tmp_path / "p.txt", 0.5, ups=range(-3, 140), downs=[])
+    waveform(tmp_path / "p.txt", 0.5, ups=range(-3, 170), downs=[], end=330e-6)
     assert packets.packet_error(packets.read_table(tmp_path / "p.txt")) == pytest.approx(0, abs=1e-6)
 
 
+def test_window_starts_after_settling(tmp_path):
+    # packets only in the first 16 slots after ZERO opens are not counted
+    waveform(tmp_path / "p.txt", 0.0, ups=range(0, 16), downs=[], end=330e-6)
+    assert packets.packet_error(packets.read_table(tmp_path / "p.txt")) == pytest.approx(0, abs=1e-6)
+
+
+def test_window_ends_after_256_clocks(tmp_path):
+    # slot 16 is the first counted and slot 143 the last
+    waveform(tmp_path / "p.txt", 0.0, ups=[16, 143, 144], downs=[], end=330e-6)
+    assert packets.packet_error(packets.read_table(tmp_path / "p.txt")) == pytest.approx(2, abs=1e-6)
+
+
 def test_negative_half_scale_and_missing_packets(tmp_path):
-    waveform(tmp_path / "p.txt", -0.25, ups=[], downs=range(0, 124, 2))
+    waveform(tmp_path / "p.txt", -0.25, ups=[], downs=range(16, 140, 2), end=330e-6)
     assert packets.packet_error(packets.read_table(tmp_path / "p.txt")) == pytest.approx(2, abs=1e-6)
 
 
 def test_up_and_down_are_not_swapped(tmp_path):
-    waveform(tmp_path / "p.txt", 0.25, ups=[], downs=range(0, 128, 2))
+    waveform(tmp_path / "p.txt", 0.25, ups=[], downs=range(16, 144, 2), end=330e-6)
     assert packets.packet_error(packets.read_table(tmp_path / "p.txt")) == pytest.approx(-128, abs=1e-6)
 
 
@@ -84,7 +96,7 @@ def test_capture_positive(tmp_path):
 
 
 def test_short_run_fails(tmp_path):
-    waveform(tmp_path / "p.txt", 0.25, ups=[], downs=[], end=100e-6)
+    waveform(tmp_path / "p.txt", 0.25, ups=[], downs=[], end=280e-6)
     with pytest.raises(ValueError, match="ends before"):
         packets.packet_error(packets.read_table(tmp_path / "p.txt"))
 

@@ -1,0 +1,121 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    review findings and the runs that cover them
+.. ----------------------------------------------------------------------------
+
+=====================
+lifra design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and again later by reading the plan and the
+specification. Each finding is listed below with its failing case, its
+severity, the fix and the test or run that covers it. Where the test is not
+built yet, the part that will carry it is named and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The integrator amplifier's finite unity-gain frequency makes SUM act as
+       1/(2 pi fu Ci) during a packet, so each packet loses k(1 - abs(Vin)/Vref)
+       of its charge. At fu = 1 to 2 MHz this is -0.8 to -0.4 % gain error.
+     - high
+     - Two-stage amplifier with fu of 10 to 25 MHz at every corner within
+       about 10 uA.
+     - ``amp_loop`` prints unity_gain_mhz at every corner (project row
+       amp_unity_gain); ``gain`` at vin = +/-0.25 V and +/-62.5 mV carries the
+       term. The model's bandwidth term comes with the model.
+   * - R2
+     - Standard-threshold switches and PMOS pairs near 0.9 V are nearly off at
+       slow_cold.
+     - high
+     - Every switch passing 0.9 V and both PMOS input pairs are low-threshold
+       devices.
+     - ``switch`` prints the steering gate's Ron and its drop at 1 uA and
+       0.3 uA (row switch_ron); ``amp_loop`` at slow_cold and fast_hot;
+       ``comparator`` prints the decision time at 5 mV (row
+       comparator_decision, at most 200 ns).
+   * - R3
+     - A packet pattern locked to a slow chopper puts every packet in one
+       chopper phase, so the raw offset enters the packet charge.
+     - high
+     - Two-clock slots. Packets start on even falling edges and the chopper
+       toggles on odd ones, so every packet spends one clock in each phase.
+     - Project row gain_error_sparse on ``gain`` at vin = +/-62.5 mV (one
+       packet in sixteen clocks). The deck that adds 5 mV in series with the
+       amplifier input is not built yet and stands in the pending list.
+   * - R4
+     - The gain figure taken from one packet's integrator step holds the
+       amplifier's offset of that chopper phase.
+     - medium
+     - The gain figure is D_A/(D_B - D_A) over the same whole chopper periods.
+     - ``benches/drift.py`` with its tests (known drifts, both signs, missing
+       and garbled input); the 5 mV deck of R3 is pending.
+   * - R5
+     - The first plan's CI time did not close within 120 CPU minutes.
+     - high
+     - Two top inputs, short gain and offset runs, faults on rows with few
+       runs and no samples.
+     - The README gives each bench's time from the last full run.
+   * - R6
+     - A 1 kOhm TEST mux whose Ron varies with VIN gives 0.1 % gain error and
+       INL.
+     - medium
+     - Mux Ron at most 100 Ohm over 0.4 to 1.4 V, off-branch leakage into Rin
+       at most 0.5 nA.
+     - ``switch`` rows mux_ron and mux_leak; ``gain`` at both signs.
+   * - R7
+     - With no integrator reset, RESET_N low at +0.45 V rails OUT, and the
+       first window reads about +4 counts.
+     - medium
+     - ZERO switch closed while RESET_N is low and for one slot after;
+       counting starts at the first slot after ZERO opens; OVERLOAD flag.
+     - ``system`` and ``top`` count from the first slot after ZERO opens. The
+       recovery deck with OUT forced to each rail is not built yet (pending).
+   * - R8
+     - OVERFLOW was cleared with the count, so a saturated count was read with
+       OVERFLOW low.
+     - low
+     - OVERFLOW and OVERLOAD are captured with COUNT at each SAMPLE.
+     - In ``rtl/lifra_counter.sv``. The logic bench that runs a window longer
+       than 4094 clocks is not built yet (pending).
+   * - R9
+     - The kit's res_high_po has no voltage coefficient in ngspice, so the
+       INL's resistor term is always zero.
+     - medium
+     - The model and the datasheet say so, and the model applies the
+       coefficient that the kit's commented-out model states.
+     - Comes with the model (pending).
+   * - S1
+     - At 0.45 V (90 % of full scale) packets run about nine back to back,
+       so a burst limit of eight sets OVERLOAD for a valid input.
+     - medium
+     - The burst register is 7 bits wide and saturates, and OVERLOAD is set at
+       64 back-to-back packets of one sign or with both comparators high.
+     - Project row overload_in_range on ``top`` at -0.45 V and +0.1 V. The
+       logic bench at +/-0.45 V and +/-0.475 V is pending.
+   * - S2
+     - A start-up circuit that fails leaves the bias at its leakage value,
+       which is its own final value, so a settling time passes.
+     - medium
+     - The final value comes from a separate run started in the operating
+       state, and a ramp that does not end within 2 % of it fails.
+     - ``startup`` (row bias_startup).
+   * - S3
+     - The INL row gated with a voltage coefficient of zero passes a design
+       whose other terms use the whole budget, while the kit's stated
+       coefficient would miss the limit.
+     - medium
+     - The gated INL uses the kit's stated coefficient, the zero-coefficient
+       figure is the note, and part of the INL budget is kept for the term.
+     - Comes with the model (pending, rule recorded there).
