@@ -124,7 +124,7 @@ def main():
         error = packet_error(table) if sys.argv[1] == "packets" else capture_error(table)
     except (OSError, ValueError) as failure:
         sys.exit(f"packets: {failure}")
-    print(f"count_error = {error:.4g}")
+    print(f"count_error = {round(error, 6):.6g}")
 
 
 if __name__ == "__main__":

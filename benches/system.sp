@@ -27,9 +27,9 @@ RREFN   REFN_S  VREFN     100
 * -----------------------------------------------------------------------------
 * Clock and logic inputs, 5 ns edges through 100 ohm
 * -----------------------------------------------------------------------------
-* The clock's 5 ns edges carry a point every nanosecond. With a plain pulse
-* the solver took 1.7 ns steps across an edge and flipped a flip-flop that
-* the edge had not yet reached; 1 ns steps keep every state.
+* The clock's 5 ns edges carry a point every nanosecond, and chgtol is below the
+* charge of a flip-flop node. Without both, the solver flipped flip-flops
+* whose clock and data were still.
 VCLK    CLK_S   0  pwl(0 0 0.5u 0 501n {vdd*1/5} 502n {vdd*2/5} 503n {vdd*3/5} 504n {vdd*4/5} 505n {vdd*5/5} 995n {vdd} 996n {vdd*4/5} 997n {vdd*3/5} 998n {vdd*2/5} 999n {vdd*1/5} 1000n {vdd*0/5} r=0 td=3u)
 RCLK    CLK_S   CLK       100
 VRST    RST_S   0  pwl(0 0 10.2u 0 10.205u {vdd})
@@ -50,7 +50,7 @@ CLUP    PULSE_UP        DVSS  5f
 CLDOWN  PULSE_DOWN      DVSS  5f
 CLOVL   OVERLOAD_EVENT  DVSS  3f
 
-.options klu bypass=1
+.options klu bypass=1 chgtol=1e-15
 .control
 set num_threads=1
 set wr_singlescale

@@ -30,9 +30,9 @@ RREFN   REFN_S  VREFN     100
 * ZERO opens on the third falling edge after RESET_N rises (13 us). The first
 * SAMPLE is captured 32 clocks later, once OUT has left VCM for its
 * threshold, and the second one 256 clocks after that.
-* The clock's 5 ns edges carry a point every nanosecond. With a plain pulse
-* the solver took 1.7 ns steps across an edge and flipped a flip-flop that
-* the edge had not yet reached; 1 ns steps keep every state.
+* The clock's 5 ns edges carry a point every nanosecond, and chgtol is below the
+* charge of a flip-flop node. Without both, the solver flipped flip-flops
+* whose clock and data were still.
 VCLK    CLK_S   0  pwl(0 0 0.5u 0 501n {vdd*1/5} 502n {vdd*2/5} 503n {vdd*3/5} 504n {vdd*4/5} 505n {vdd*5/5} 995n {vdd} 996n {vdd*4/5} 997n {vdd*3/5} 998n {vdd*2/5} 999n {vdd*1/5} 1000n {vdd*0/5} r=0 td=3u)
 RCLK    CLK_S    CLK       100
 VRST    RST_S    0  pwl(0 0 10.2u 0 10.205u {vdd})
@@ -71,7 +71,7 @@ CLOVL   OVERLOAD    DVSS  10f
 CLUP    PULSE_UP    DVSS  10f
 CLDOWN  PULSE_DOWN  DVSS  10f
 
-.options klu bypass=1
+.options klu bypass=1 chgtol=1e-15
 .control
 set num_threads=1
 set wr_singlescale

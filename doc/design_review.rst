@@ -9,9 +9,9 @@ lifra design review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan, and again later by reading the plan and the
-specification. Each finding is listed below with its failing case, its
+The plan was reviewed against the specification before design work began,
+and a second set of cases (S1 to S3) was later worked out from the plan and
+the specification by reading alone. Each finding is listed below with its failing case, its
 severity, the fix and the test or run that covers it. Where the test is not
 built yet, the part that will carry it is named and the item stands in
 ``signoff/pending``.
@@ -80,15 +80,19 @@ built yet, the part that will carry it is named and the item stands in
      - medium
      - ZERO switch closed while RESET_N is low and for one slot after;
        counting starts at the first slot after ZERO opens; OVERLOAD flag.
-     - ``system`` and ``top`` count from the first slot after ZERO opens. The
-       recovery deck with OUT forced to each rail is not built yet (pending).
+     - ``system`` and ``top`` first counted from the first slot after ZERO
+       opened, which read two to three counts short because OUT starts at
+       VCM (design failure 5.2). Both now count from 32 clocks after ZERO
+       opens. The recovery deck with OUT forced to each rail is not built yet
+       (pending).
    * - R8
      - OVERFLOW was cleared with the count, so a saturated count was read with
        OVERFLOW low.
      - low
      - OVERFLOW and OVERLOAD are captured with COUNT at each SAMPLE.
-     - In ``rtl/lifra_counter.sv``. The logic bench that runs a window longer
-       than 4094 clocks is not built yet (pending).
+     - ``logic`` (rows logic_bench and logic_reset) runs 5000-clock windows
+       at +0.45 V and -0.45 V and checks the saturated count with OVERFLOW
+       high, then a normal window with OVERFLOW low.
    * - R9
      - The kit's res_high_po has no voltage coefficient in ngspice, so the
        INL's resistor term is always zero.
@@ -102,8 +106,9 @@ built yet, the part that will carry it is named and the item stands in
      - medium
      - The burst register is 7 bits wide and saturates, and OVERLOAD is set at
        64 back-to-back packets of one sign or with both comparators high.
-     - Project row overload_in_range on ``top`` at -0.45 V and +0.1 V. The
-       logic bench at +/-0.45 V and +/-0.475 V is pending.
+     - ``logic`` checks OVERLOAD low at +/-0.45 V and +/-0.475 V and high at
+       +0.5 V; project row overload_in_range on ``top`` at -0.45 V and
+       +0.1 V. The planted fault burst_limit_eight must fail logic_bench.
    * - S2
      - A start-up circuit that fails leaves the bias at its leakage value,
        which is its own final value, so a settling time passes.

@@ -89,3 +89,32 @@ Each note gives the cause and the fix.
    Vectors made with ``let`` stay in their own analysis plot, so echoes after
    a later analysis failed with "no such variable". Each figure is now echoed
    right after its own analysis.
+
+5. Converter
+============
+
+5.1 Sequencer flip-flops changing state between clock edges
+   In the first system runs the slot, ZERO and comparator registers of the
+   transistor-level sequencer changed state at rising CLK edges and during
+   growing time steps after them, so ZERO closed again in mid conversion,
+   packets were lost (count errors of -7 and +5 at half scale) and OVERLOAD
+   read high at valid inputs. Saving the flip-flop's inner nodes showed every
+   node of one cell flipping within a single solver step (1.7 ns on a clock
+   edge, 12 ns a little later) while its clock and data were still. Neither
+   reltol=1e-4, gear integration, gmin, rshunt nor the other matrix solver
+   removed the flips. Two changes together did, on an 80 us run that had
+   shown six: a point every nanosecond through each 5 ns clock edge, and
+   chgtol=1e-15, because the default charge tolerance of 10 fC is larger than
+   the charge on a flip-flop's node, so the step control never saw those
+   nodes. Either change alone left flips. The system and top testbenches
+   carry both, at about 1.4 times the run time. The pin's 5 ns edges also
+   exceed the cells' 1.5 ns transition limit, so the sequencer and the counter
+   take CLK through a kit clock buffer.
+
+5.2 First window after reset two counts short
+   ZERO leaves OUT at VCM, 0.2 V or two packets of charge from either
+   threshold, and no packet is fired until OUT has crossed it. A count window
+   that opens with ZERO read -3 at +0.25 V (typical, schematic). The system
+   and top testbenches now open their 256-clock window 32 clocks after ZERO
+   opens, and the first SAMPLE after reset must come at least 32 clocks after
+   RESET_N rises.
