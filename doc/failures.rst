@@ -107,7 +107,11 @@ Each note gives the cause and the fix.
    chgtol=1e-15, because the default charge tolerance of 10 fC is larger than
    the charge on a flip-flop's node, so the step control never saw those
    nodes. Either change alone left flips. The system and top testbenches
-   carry both, at about 1.4 times the run time. The pin's 5 ns edges also
+   carry both, at about 1.4 times the run time. In CI the flips came back in
+   one run, at fast_hot and -0.25 V, where the slot register changed state off
+   its clock edge and packets landed on odd edges (+9 counts). That row stays
+   pending, and chgtol=1e-16, which removed every flip at typical at 2.3 times
+   the run time, is the next attempt. The pin's 5 ns edges also
    exceed the cells' 1.5 ns transition limit, so the sequencer and the counter
    take CLK through a kit clock buffer.
 

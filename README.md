@@ -29,7 +29,44 @@ ones, so every packet spends one clock in each chopper phase.
 ## 1. Results
 
 The table below gives each row of the specification and each project row
-with its figure. RESULTS_TABLE
+with its worst figure over the corners that the row names. Every figure is
+from the schematic (no block is drawn yet), from `signoff run
+signoff/lifra.toml` in CI runs of commits 659da01 and d9f9d28, whose circuits
+and benches are those of this version. A row marked pending is
+listed in `signoff/pending` with its reason. The offset and amplifier rows
+ask for the extracted core, and they are judged on the schematic until
+lifra_amp is drawn.
+
+| Row | Limit | Figure | Corners | State |
+|---|---|---|---|---|
+| supply_current | at most 16 uA | 10.2 uA (-0.45 V); 9.9 uA at +0.1 V | typical, -0.45 V and +0.1 V | met |
+| function_typical | within +/-2 counts | -0.8 (-0.45 V); +0.4 at +0.1 V | typical, -0.45 V and +0.1 V | met |
+| counts_half_scale | within +/-2 counts | +9 (fast_hot, -0.25 V); 0 and 0 at typical and slow_cold, -1 at fast_hot +0.25 V | every corner, +/-0.25 V | pending |
+| offset | within +/-150 uV | -166 uV (fast_hot, sample 8); typical -91 to +72, slow_cold -73 to +125 | every corner, 10 samples | pending |
+| gain_error | within +/-0.5 % | +0.363 % (fast_hot, -0.25 V) | every corner, +/-0.25 V | met |
+| gain_error_mismatch | within +/-0.5 % | +0.378 % (sample 8, -0.25 V) | typical, 10 samples | met |
+| amp_dc_gain | at least 66 dB | 100.9 dB (fast_hot) | every corner | met |
+| amp_phase_margin | at least 55 deg | 66.1 deg (fast_hot) | every corner | met |
+| bias_startup | at most 50 us | 4.96 us (typical) | every corner, 1 us and 200 us ramps | met |
+| inl, model_agreement, input_noise | | not built | | pending |
+| logic_bench, logic_reset | 0 | 0 and 0 | RTL | met |
+| flow rows | | not built | | pending |
+| gain_error_sparse (project) | within +/-0.5 % | +0.540 % (fast_hot, -62.5 mV) | every corner, +/-62.5 mV | pending |
+| overload_in_range (project) | OVERLOAD low | low at both inputs | typical, -0.45 V and +0.1 V | met |
+| amp_unity_gain (project) | 10 to 25 MHz | 11.9 to 14.9 MHz | every corner | met |
+| comparator_decision (project) | at most 200 ns | 72.5 ns (fast_hot) | every corner | met |
+| switch_ron (project) | at most 5 kOhm | 1.50 kOhm (slow_cold) | every corner | met |
+| switch_charge (project) | within +/-1 fC | +0.76 fC (typical) | every corner | met |
+| switch_skew (project) | at most 1 ns | 0.48 ns (slow_cold) | every corner | met |
+| mux_ron (project) | at most 100 Ohm | 75.2 Ohm (slow_cold) | every corner | met |
+| mux_leak (project) | at most 0.5 nA | 0.26 nA (fast_hot) | every corner | met |
+| resistor_match (project) | sigma at most 0.06 % | 0.034 % (sample sigma) | typical, 10 samples | met |
+
+Over the corners each comparator draws 0.21 to 0.36 uA and the bias block
+0.83 to 1.57 uA with its outputs (comparator and startup testbenches,
+schematic, same run). The comparators exceed their 0.3 uA budget at
+fast_hot, and the bias block its 1.5 uA budget, which the 16 uA row at
+typical does not see.
 
 ## 2. Setting up and running
 
@@ -71,4 +108,24 @@ The files are arranged as shown below.
 
 ## 4. Testbench times
 
-BENCH_TIMES
+The table below gives the wall time of one run of each testbench in the CI
+run of commit 659da01 (d9f9d28 for system), with eight runs side by side on
+eight cores. The whole CI took 50 minutes without the system runs, and
+signoff used 162 CPU minutes. With the system runs it uses about 235 CPU
+minutes, against the plan's aim of 120, so a two-core machine would come
+close to CI's 120-minute limit.
+
+| Testbench | Runs | Time a run |
+|---|---|---|
+| top | 2 | 47 min |
+| system | 6 | 12 min |
+| offset | 30 | 1.5 min |
+| gain | 32 | 0.6 min |
+| switch | 3 | 1 min |
+| comparator | 3 | 17 s |
+| amp_loop, startup, resistor_match, logic | 3, 3, 10, 1 | a few seconds |
+| planted faults | 2 | 82 s in all |
+
+The top and system testbenches carry a point every nanosecond on each clock
+edge and chgtol=1e-15, which the transistor-level flip-flops need (design
+failure 5.1 in doc/failures.rst), at about 1.4 times the run time.
