@@ -9,11 +9,7 @@ clk, zero, pulse_up, pulse_down and the bench sources vin, vcm, vrefp, vrefn,
 and for the whole macro also count_0 to count_11. The ideal count over N
 clocks is N*vin/(2*vref) with vin = VIN - VCM and vref = (VREFP - VREFN)/2.
 
-  packets   packets started in 256 clocks, counted from the PULSE outputs,
-            from the first slot 32 clocks after ZERO opens
-  capture   the signed COUNT that the macro holds at the end of the run
-
-The window starts 32 clocks after ZERO opens because ZERO leaves OUT at VCM,
+The packet window starts 32 clocks after ZERO opens because ZERO leaves OUT at VCM,
 0.2 V (two packets of charge) from either threshold, and a window that holds
 that first approach reads about two counts short.
 """
