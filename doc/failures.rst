@@ -110,8 +110,10 @@ Each note gives the cause and the fix.
    carry both, at about 1.4 times the run time. In CI the flips came back in
    one run, at fast_hot and -0.25 V, where the slot register changed state off
    its clock edge and packets landed on odd edges (+9 counts). That row stays
-   pending, and chgtol=1e-16, which removed every flip at typical at 2.3 times
-   the run time, is the next attempt. The pin's 5 ns edges also
+   pending. chgtol=1e-16 removed every flip of the 80 us typical run at 2.3
+   times the run time, and gave -1 count for the fast_hot case in one system
+   run outside CI (12 minutes), but the testbench does not carry it yet
+   because the whole CI has not been run with it. The pin's 5 ns edges also
    exceed the cells' 1.5 ns transition limit, so the sequencer and the counter
    take CLK through a kit clock buffer.
 
