@@ -31,8 +31,8 @@ ones, so every packet spends one clock in each chopper phase.
 The table below gives each row of the specification and each project row
 with its worst figure over the corners that the row names. Every figure is
 from the schematic (no block is drawn yet), from `signoff run
-signoff/lifra.toml` in CI runs of commits 659da01 and d9f9d28, whose circuits
-and benches are those of this version. A row marked pending is
+signoff/lifra.toml` in the CI run of commit 2b4f99b, whose circuits and
+benches are those of this version. A row marked pending is
 listed in `signoff/pending` with its reason. The offset and amplifier rows
 ask for the extracted core, and they are judged on the schematic until
 lifra_amp is drawn.
@@ -109,22 +109,20 @@ The files are arranged as shown below.
 ## 4. Testbench times
 
 The table below gives the wall time of one run of each testbench in the CI
-run of commit 659da01 (d9f9d28 for system), with eight runs side by side on
-eight cores. The whole CI took 50 minutes without the system runs, and
-signoff used 162 CPU minutes. With the system runs it uses about 235 CPU
-minutes, against the plan's aim of 120, so a two-core machine would come
-close to CI's 120-minute limit.
+run of commit 2b4f99b on eight cores, where signoff ran up to eight
+simulations side by side. That whole CI took 32 minutes and 160 CPU minutes,
+against the plan's aim of 120 CPU minutes, so on a two-core machine it would
+take about 80 minutes.
 
 | Testbench | Runs | Time a run |
 |---|---|---|
-| top | 2 | 47 min |
-| system | 6 | 12 min |
-| offset | 30 | 1.5 min |
-| gain | 32 | 0.6 min |
-| switch | 3 | 1 min |
-| comparator | 3 | 17 s |
+| top | 2 | 29 to 31 min |
+| system | 6 | 10 min |
+| offset | 30 | 1.0 min |
+| gain | 32 | 0.5 min |
+| switch | 3 | 40 s |
+| comparator | 3 | 11 s |
 | amp_loop, startup, resistor_match, logic | 3, 3, 10, 1 | a few seconds |
-| planted faults | 2 | 82 s in all |
 
 The top and system testbenches carry a point every nanosecond on each clock
 edge and chgtol=1e-15, which the transistor-level flip-flops need (design
