@@ -26,14 +26,17 @@ logic: $(LOGIC:%=build/logic/%.sp)
 
 LIBERTY   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
+# the counter's gated clocks come from lifra_clock_gate
+build/logic/lifra_counter.json: rtl/lifra_clock_gate.sv
+
 build/logic/%.json: rtl/%.sv tools/synth.ys
 	mkdir -p build/logic
-	sed -e 's|$${TOP}|$*|g' -e 's|$${SOURCE}|$<|g' -e 's|$${OUT}|build/logic|g' \
+	sed -e 's|$${TOP}|$*|g' -e 's|$${SOURCES}|$(filter %.sv,$^)|g' -e 's|$${OUT}|build/logic|g' \
 	    -e 's|$${LIBERTY}|$(LIBERTY)|g' tools/synth.ys > build/logic/$*.ys
 	TMPDIR=/tmp yosys -q -s build/logic/$*.ys -l build/logic/$*.log
 
 build/logic/%.sp: build/logic/%.json tools/json2spice.py
-	$(PYTHON) tools/json2spice.py $< $* --kit $(KIT_CELLS) --out $@
+	$(PYTHON) tools/json2spice.py $< $* --kit $(KIT_CELLS) --liberty $(LIBERTY) --out $@
 
 # -----------------------------------------------------------------------------
 # Tests and runs

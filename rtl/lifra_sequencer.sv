@@ -22,17 +22,15 @@ module lifra_sequencer (
 
     logic                   slot;
     logic                   armed;
-    logic                   compare_high;
-    logic                   compare_low;
     logic                   packet_up;
     logic                   packet_down;
-    logic                   last_up;
     logic [BURST_WIDTH-1:0] burst;
 
     logic even;
     logic start_up;
     logic start_down;
     logic same_sign;
+    logic burst_full;
 
     // Packet decisions
     // The comparators strobe on the rising edge, so their outputs have settled
@@ -40,11 +38,14 @@ module lifra_sequencer (
     assign even       = !slot;
     assign start_up   = even && !zero && compare_low_in && !compare_high_in;
     assign start_down = even && !zero && compare_high_in && !compare_low_in;
-    assign same_sign  = (start_up && last_up) || (start_down && !last_up);
+
+    // On an even edge the packet registers still hold the slot that ends there.
+    assign same_sign  = (start_up && packet_up) || (start_down && packet_down);
+    assign burst_full = burst >= BURST_WIDTH'(BURST_LIMIT);
 
     assign fire_up        = packet_up;
     assign fire_down      = packet_down;
-    assign overload_event = (burst >= BURST_WIDTH'(BURST_LIMIT)) || (compare_high && compare_low);
+    assign overload_event = burst_full || (compare_high_in && compare_low_in);
 
     // Slots and zeroing
     always_ff @(negedge clk or negedge reset_n) begin
@@ -62,52 +63,35 @@ module lifra_sequencer (
         end
     end
 
-    // Comparator registers
-    always_ff @(negedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            compare_high <= 1'b0;
-            compare_low  <= 1'b0;
-        end else begin
-            compare_high <= compare_high_in;
-            compare_low  <= compare_low_in;
-        end
-    end
-
     // Packets
+    // start_up and start_down are low on odd edges, so the pulses last one clock.
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            packet_up    <= 1'b0;
-            packet_down  <= 1'b0;
-            pulse_up     <= 1'b0;
-            pulse_down   <= 1'b0;
-        end else if (even) begin
-            packet_up    <= start_up;
-            packet_down  <= start_down;
-            pulse_up     <= start_up;
-            pulse_down   <= start_down;
+            packet_up   <= 1'b0;
+            packet_down <= 1'b0;
+            pulse_up    <= 1'b0;
+            pulse_down  <= 1'b0;
         end else begin
-            pulse_up     <= 1'b0;
-            pulse_down   <= 1'b0;
+            pulse_up   <= start_up;
+            pulse_down <= start_down;
+            if (even) begin
+                packet_up   <= start_up;
+                packet_down <= start_down;
+            end
         end
     end
 
     // Back-to-back packets of one sign
     always_ff @(negedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            burst   <= '0;
-            last_up <= 1'b0;
-        end else if (even) begin
-            if (start_up || start_down) begin
-                last_up <= start_up;
-                if (same_sign && (packet_up || packet_down)) begin
-                    if (burst != '1)
-                        burst <= burst + 1'b1;
-                end else begin
-                    burst <= BURST_WIDTH'(1);
-                end
-            end else begin
+        if (!reset_n)
+            burst <= '0;
+        else if (even) begin
+            if (!(start_up || start_down))
                 burst <= '0;
-            end
+            else if (!same_sign)
+                burst <= BURST_WIDTH'(1);
+            else if (!burst_full)
+                burst <= burst + 1'b1;
         end
     end
 

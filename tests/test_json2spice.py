@@ -65,3 +65,59 @@ def test_undriven_bit_fails():
 def test_missing_module_fails():
     with pytest.raises(ValueError, match="module"):
         json2spice.convert(netlist({}), "other", json2spice.kit_ports(KIT), "kit.spice")
+
+
+LIBERTY = """library (cells) {
+    capacitive_load_unit(1.0000000000, "pf");
+    wire_load("Small") {
+      capacitance : 1.0e-05;
+      slope : 5.0;
+      fanout_length( 1, 20.0);
+      fanout_length( 2, 30.0);
+    }
+    wire_load("Large") {
+      capacitance : 9.0e-05;
+      slope : 50.0;
+      fanout_length( 1, 200.0);
+    }
+    default_wire_load : "Small" ;
+}
+"""
+
+
+def test_wire_load_from_default_table():
+    load = json2spice.wire_load(LIBERTY)
+    assert load(1) == pytest.approx(0.2e-15)
+    assert load(2) == pytest.approx(0.3e-15)
+    # beyond the table by the slope: 30 + 3 * 5 um
+    assert load(5) == pytest.approx(0.45e-15)
+
+
+def test_wire_load_in_femtofarad_units():
+    load = json2spice.wire_load(LIBERTY.replace('"pf"', '"ff"'))
+    assert load(1) == pytest.approx(0.2e-18)
+
+
+def test_wire_load_without_default_fails():
+    with pytest.raises(ValueError, match="default wire load"):
+        json2spice.wire_load(LIBERTY.replace('default_wire_load : "Small" ;', ""))
+
+
+def test_wire_load_without_lengths_fails():
+    broken = LIBERTY.replace("fanout_length( 1, 20.0);", "").replace("fanout_length( 2, 30.0);", "")
+    with pytest.raises(ValueError, match="lacks"):
+        json2spice.wire_load(broken)
+
+
+def test_wire_loads_count_inputs_only():
+    cells = {"u1": {"type": "sky130_fd_sc_hd__nand2_1",
+                    "port_directions": {"A": "input", "B": "input", "Y": "output"},
+                    "connections": {"Y": [5], "B": [2], "A": [2]}},
+             "u2": {"type": "sky130_fd_sc_hd__inv_1",
+                    "port_directions": {"A": "input", "Y": "output"},
+                    "connections": {"A": [5], "Y": [3]}}}
+    text = json2spice.convert(netlist(cells), "top", json2spice.kit_ports(KIT), "kit.spice",
+                              json2spice.wire_load(LIBERTY))
+    loads = [line for line in text.splitlines() if line.startswith("CW")]
+    # a drives two inputs, auto_1 one; bus_0 drives none
+    assert loads == ["CW0 a DVSS 0.300f", "CW1 auto_1 DVSS 0.200f"]

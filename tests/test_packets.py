@@ -124,3 +124,74 @@ def test_script_fails_without_file(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), "packets"], env=environment,
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def register_waveform(path, changes, end=20e-6, release=5e-6, registers=("slot",)):
+    """Write clk, reset_n and registers that change at the given moments."""
+    names = ["time", "clk", "reset_n"] + [f"reg_{name}" for name in registers]
+    lines = [" ".join(names)]
+    step = PERIOD / 200
+    for index in range(int(end / step) + 1):
+        t = index * step
+        row = [t, square(t, PERIOD, 0, PERIOD / 2), VDD if t >= release else 0.0]
+        for name in registers:
+            flips = sum(1 for moment in changes.get(name, []) if moment <= t)
+            row.append(VDD if flips % 2 else 0.0)
+        lines.append(" ".join(f"{value:.9g}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def falling_edge(k):
+    # the clock's falling ramp ends 0.505 us into cycle k
+    return k * PERIOD + PERIOD / 2 + 2e-9
+
+
+def test_changes_after_falling_edges_are_no_flips(tmp_path):
+    register_waveform(tmp_path / "r.txt", {"slot": [falling_edge(k) + 3e-9 for k in range(6, 18)]})
+    table = packets.read_table(tmp_path / "r.txt")
+    assert packets.register_flips(table, ["slot"]) == 0
+
+
+def test_change_mid_cycle_is_a_flip(tmp_path):
+    register_waveform(tmp_path / "r.txt", {"slot": [falling_edge(6) + 3e-9, 7.2e-6, 9.9e-6]})
+    table = packets.read_table(tmp_path / "r.txt")
+    assert packets.register_flips(table, ["slot"]) == 2
+
+
+def test_change_on_rising_edge_is_a_flip(tmp_path):
+    register_waveform(tmp_path / "r.txt", {"slot": [k * PERIOD + 3e-9 for k in range(6, 10)]})
+    table = packets.read_table(tmp_path / "r.txt")
+    assert packets.register_flips(table, ["slot"]) == 4
+
+
+def test_second_change_at_one_edge_is_a_flip(tmp_path):
+    register_waveform(tmp_path / "r.txt", {"slot": [falling_edge(8) + 3e-9, falling_edge(8) + 15e-9,
+                                                    falling_edge(9) + 3e-9]})
+    table = packets.read_table(tmp_path / "r.txt")
+    assert packets.register_flips(table, ["slot"]) == 1
+
+
+def test_changes_before_release_are_ignored(tmp_path):
+    register_waveform(tmp_path / "r.txt", {"slot": [1.3e-6, 2.7e-6, 4.1e-6]})
+    table = packets.read_table(tmp_path / "r.txt")
+    assert packets.register_flips(table, ["slot"]) == 0
+
+
+def test_flips_add_over_registers(tmp_path):
+    register_waveform(tmp_path / "r.txt", {"slot": [7.2e-6], "zero": [8.3e-6, 9.1e-6]},
+                      registers=("slot", "zero"))
+    table = packets.read_table(tmp_path / "r.txt")
+    assert packets.register_flips(table, ["slot", "zero"]) == 3
+    assert packets.register_flips(table, ["zero"]) == 2
+
+
+def test_missing_register_fails(tmp_path):
+    register_waveform(tmp_path / "r.txt", {})
+    with pytest.raises(ValueError, match="no column reg_zero"):
+        packets.register_flips(packets.read_table(tmp_path / "r.txt"), ["slot", "zero"])
+
+
+def test_reset_never_released_fails(tmp_path):
+    register_waveform(tmp_path / "r.txt", {}, release=1.0)
+    with pytest.raises(ValueError, match="RESET_N"):
+        packets.register_flips(packets.read_table(tmp_path / "r.txt"), ["slot"])

@@ -34,6 +34,9 @@ module lifra_logic_tb;
     integer pulses = 0;
     integer edge_index = 0;
 
+    // step_at[k] is the pulse that the counter takes at falling edge k
+    integer step_at [0:40000];
+
     lifra_sequencer sequencer (
         .clk, .reset_n, .chop_enable,
         .compare_high_in(compare_high), .compare_low_in(compare_low),
@@ -123,6 +126,7 @@ module lifra_logic_tb;
             pulses = pulses + 1;
         if (pulse_down)
             pulses = pulses - 1;
+        step_at[edge_index + 1] = pulse_up - pulse_down;
 
         last_fire_up   = fire_up;
         last_fire_down = fire_down;
@@ -185,7 +189,50 @@ module lifra_logic_tb;
                  level, value, expected, flag_overflow, flag_overload);
     endtask
 
+    // Captures compared exactly
+    // Each capture edge must hand over every pulse taken since the previous
+    // one, and the pulse on the capture cycle itself starts the next count.
+    integer restarts_up = 0;
+    integer restarts_down = 0;
+
+    task automatic exact_captures(input real level, input integer captures);
+        integer index, spacing, rise_edge, capture_edge, last_capture, expected, cycle;
+        reset_converter(level);
+        last_capture = release_edge;
+        for (cycle = 0; cycle <= release_edge; cycle++)
+            step_at[cycle] = 0;
+        repeat (40) @(negedge clk);
+        for (index = 0; index < captures; index++) begin
+            spacing = 5 + (index * 7) % 13;
+            repeat (spacing) @(negedge clk);
+            @(posedge clk);
+            #200 sample = 1'b1;
+            rise_edge = edge_index;
+            capture_edge = rise_edge + 3;
+            wait (edge_index == capture_edge);
+            #10 sample = 1'b0;
+            expected = 0;
+            for (cycle = last_capture; cycle < capture_edge; cycle++)
+                expected = expected + step_at[cycle];
+            if ($signed(count_out) != expected)
+                fail($sformatf("vin %f: capture at edge %0d reads %0d, pulses %0d",
+                               level, capture_edge, $signed(count_out), expected));
+            if (step_at[capture_edge] > 0)
+                restarts_up = restarts_up + 1;
+            if (step_at[capture_edge] < 0)
+                restarts_down = restarts_down + 1;
+            last_capture = capture_edge;
+        end
+    endtask
+
     initial begin
+        exact_captures( 0.45, 40);
+        exact_captures(-0.45, 40);
+        exact_captures( 0.25, 20);
+        exact_captures(-0.25, 20);
+        if (restarts_up == 0 || restarts_down == 0)
+            fail($sformatf("captures on pulse cycles: %0d up, %0d down", restarts_up, restarts_down));
+        $display("captures on pulse cycles: %0d up, %0d down", restarts_up, restarts_down);
         window( 0.25,  256, 32);
         window(-0.25,  256, 32);
         window( 0.1,   256, 32);

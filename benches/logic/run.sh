@@ -8,7 +8,7 @@ out=${SIGNOFF_DIR:-build/logic_bench}
 mkdir -p "$out"
 
 iverilog -g2012 -o "$out/logic.vvp" benches/logic/lifra_logic_tb.sv \
-    rtl/lifra_sequencer.sv rtl/lifra_counter.sv
+    rtl/lifra_sequencer.sv rtl/lifra_counter.sv rtl/lifra_clock_gate.sv
 vvp -n "$out/logic.vvp" > "$out/logic.log"
 
 # Both figures must come from this run; a missing line fails the bench.
