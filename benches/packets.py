@@ -12,6 +12,10 @@ clocks is N*vin/(2*vref) with vin = VIN - VCM and vref = (VREFP - VREFN)/2.
 The packet window starts 32 clocks after ZERO opens because ZERO leaves OUT at VCM,
 0.2 V (two packets of charge) from either threshold, and a window that holds
 that first approach reads about two counts short.
+
+The deck also writes reset_n and the output of every logic register as
+reg_NAME. A register may change only just after a falling clock edge, and
+once there; any other change after RESET_N rises is a solver flip.
 """
 
 import os
@@ -20,6 +24,17 @@ from pathlib import Path
 
 CLOCKS = 256
 SETTLE = 32
+
+# a register changes within this window about the falling clock's mid-level
+EDGE_BEFORE = 5e-9
+EDGE_AFTER = 25e-9
+
+SEQUENCER_REGISTERS = ["slot", "armed", "zero", "fire_up", "fire_down", "pulse_up",
+                       "pulse_down", "chop"] + [f"burst_{bit}" for bit in range(7)]
+COUNTER_REGISTERS = (["sample_sync_0", "sample_sync_1", "sample_sync_2", "overflow_seen",
+                      "overload_seen", "overflow", "overload"]
+                     + [f"count_{bit}" for bit in range(12)]
+                     + [f"count_out_{bit}" for bit in range(12)])
 
 
 def read_table(path):
@@ -111,16 +126,46 @@ def capture_error(table):
     return captured_count(table) - ideal_count(table, column(table, "time")[-1])
 
 
+def register_flips(table, registers):
+    time = column(table, "time")
+    level = logic_level(table)
+    releases = crossings(time, column(table, "reset_n"), level, True)
+    if not releases:
+        raise ValueError("RESET_N never rises")
+    falls = crossings(time, column(table, "clk"), level, False)
+    flips = 0
+    for name in registers:
+        edges_used = set()
+        changes = (crossings(time, column(table, f"reg_{name}"), level, True)
+                   + crossings(time, column(table, f"reg_{name}"), level, False))
+        for moment in changes:
+            if moment <= releases[0] + EDGE_BEFORE:
+                continue
+            edge = next((index for index, fall in enumerate(falls)
+                         if fall - EDGE_BEFORE <= moment <= fall + EDGE_AFTER), None)
+            if edge is None or edge in edges_used:
+                flips += 1
+            else:
+                edges_used.add(edge)
+    return flips
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("packets", "capture"):
         sys.exit("usage: packets.py packets|capture")
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "packets.txt"
     try:
         table = read_table(path)
-        error = packet_error(table) if sys.argv[1] == "packets" else capture_error(table)
+        if sys.argv[1] == "packets":
+            error = packet_error(table)
+            flips = register_flips(table, SEQUENCER_REGISTERS)
+        else:
+            error = capture_error(table)
+            flips = register_flips(table, SEQUENCER_REGISTERS + COUNTER_REGISTERS)
     except (OSError, ValueError) as failure:
         sys.exit(f"packets: {failure}")
     print(f"count_error = {round(error, 6):.6g}")
+    print(f"register_flips = {flips}")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,9 @@ lifra design review
 
 The plan was reviewed against the specification before design work began,
 and a second set of cases (S1 to S3) was later worked out from the plan and
-the specification by reading alone. Each finding is listed below with its failing case, its
+the specification by reading alone. The landed circuits were then reviewed
+with simulations of their own (C1 to C8). C5 and C6 are closed here; the
+other C findings are not worked yet and stand in ``signoff/pending``. Each finding is listed below with its failing case, its
 severity, the fix and the test or run that covers it. Where the test is not
 built yet, the part that will carry it is named and the item stands in
 ``signoff/pending``.
@@ -124,3 +126,42 @@ built yet, the part that will carry it is named and the item stands in
      - The gated INL uses the kit's stated coefficient, the zero-coefficient
        figure is the note, and part of the INL budget is kept for the term.
      - Comes with the model (pending, rule recorded there).
+   * - C5
+     - The logic testbench could not fail a pulse lost at SAMPLE: a counter
+       that restarts at 0 instead of with the pulse of the capture cycle gave
+       the same counts, because no window put a pulse on the capture cycle
+       and the check allowed one count either way.
+     - medium
+     - The testbench takes 120 captures at +/-0.45 V and +/-0.25 V, each
+       compared exactly with the pulses taken since the previous capture
+       edge, and fails unless some captures fall on pulse cycles of each
+       sign.
+     - ``logic`` (row logic_bench). The restart at 0 is the planted fault
+       capture_restarts_at_zero, which fails logic_bench.
+   * - C6
+     - Transistor-level registers of the sequencer changed state away from
+       their clock edge in ngspice, so a count moved by +9 at fast_hot and
+       -0.25 V with nothing reported.
+     - medium
+     - Points every 0.4 ns from 2.2 to 4.2 ns into each 5 ns clock edge with
+       chgtol=1e-15, the kit's wire-load model on every synthesised net, and a
+       count of register changes away from their falling clock edge in the
+       system and top testbenches (design failure 5.3).
+     - Project rows register_flips_system (every corner, +/-0.25 V) and
+       register_flips_top (typical, -0.45 V and +0.1 V), at most 0.
+   * - S4
+     - The logic rework removes the comparator registers, so OVERLOAD from
+       both comparators high is taken from the comparators' own outputs one
+       clock earlier, and clocks the counter through two latch gates, whose
+       falling edges lag the sequencer's registers by one gate.
+     - low
+     - The comparators' SR latches hold their decisions from the rising
+       edge, so the falling edge samples settled levels. The gate delay is
+       well below a register's clock-to-output delay, so the counter holds
+       the sequencer's pulses.
+     - Random co-simulations of the reworked and the previous RTL, outside
+       CI, over 114 562 and 121 582 clocks gave identical FIRE, CHOP, ZERO and
+       PULSE outputs, counts and OVERFLOW, and OVERLOAD differed only by that
+       one clock. ``logic``
+       and ``top`` (rows logic_bench, function_typical, register_flips_top)
+       cover the netlist.

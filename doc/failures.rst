@@ -112,8 +112,8 @@ Each note gives the cause and the fix.
    its clock edge and packets landed on odd edges (+9 counts). That row stays
    pending. chgtol=1e-16 removed every flip of the 80 us typical run at 2.3
    times the run time, and gave -1 count for the fast_hot case in one system
-   run outside CI (12 minutes), but the testbench does not carry it yet
-   because the whole CI has not been run with it. The pin's 5 ns edges also
+   run outside CI (12 minutes). Design failure 5.3 gives the settings that
+   replaced these. The pin's 5 ns edges also
    exceed the cells' 1.5 ns transition limit, so the sequencer and the counter
    take CLK through a kit clock buffer.
 
@@ -124,3 +124,79 @@ Each note gives the cause and the fix.
    and top testbenches now open their 256-clock window 32 clocks after ZERO
    opens, and the first SAMPLE after reset must come at least 32 clocks after
    RESET_N rises.
+
+5.3 Registers racing through on an edge and flipping after it
+   Once the system and top testbenches counted every register change away
+   from a falling clock edge, flips were found in runs whose counts looked
+   right. Full 304 us system runs of the reworked logic, outside CI, gave the
+   counts below, each over the six corner and input cases unless named.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Clock edge points, options
+        - Register flips a run
+      * - plain 5 ns edges, default chgtol
+        - 24 to 682
+      * - plain 5 ns edges, chgtol=1e-15
+        - 649 to 1060
+      * - plain edges, 20 fF on the sequencer clock, chgtol=1e-15
+        - 510 to 840 (four cases)
+      * - kit cells extracted from their layout, plain edges, default chgtol
+        - 366 and 518 (two cases)
+      * - a point every 1 ns, chgtol=1e-15
+        - 3 at fast_hot -0.25 V, 1 at typical +0.25 V
+      * - a point every 0.4 ns from 1.0 to 3.8 ns, chgtol=1e-15
+        - 0 and 0 (the same two cases)
+      * - a point every 0.4 ns from 2.2 to 4.2 ns, chgtol=1e-15
+        - 0 to 7, all mid-cycle
+      * - the same with xmu=0.3, 0.1, 0.05 or 0
+        - 0 to 5, the most at slow_cold +0.25 V, all mid-cycle (nine runs)
+
+   Two kinds were seen. With coarse steps through the clock edge, the slot
+   and chop registers toggled twice within 0.5 ns, because in one long step
+   both latches of a flip-flop were solved open. Points every 0.4 ns where the
+   clock buffers switch removed these. The second kind came 15 to 100 ns after
+   a rising edge, while the comparators decided, in steps of 3 ns: a latch
+   that held its state flipped in one step and then rang by 20 mV from step
+   to step, the trapezoidal rule's undamped mode on a node of well under
+   1 fF. Such a flip of a pulse register adds a count, and one of
+   overload_seen raised OVERLOAD at +0.1 V in a top run. Damping the
+   trapezoidal rule (xmu) cut these flips at no cost but did not end them.
+   The testbenches carry the 0.4 ns points from 2.2 to 4.2 ns, chgtol=1e-15
+   and xmu=0.1, and the project rows register_flips_system and
+   register_flips_top fail any run with a flip left. Those full runs on a
+   faster machine still gave 0 to 4 flips over the six system cases and 1
+   in the top run at +0.1 V, all 20 to 115 ns after a rising edge. Points
+   every 10 ns from 5 to 145 ns after each rising edge, where each point
+   restarts ngspice with a short first-order step, gave 0 flips and 0 counts
+   in the worst case (slow_cold, -0.25 V) at 1.12 times its run time, against
+   0 flips at 2.2 times with reltol=1e-4 and 2 or 3 flips with a 20 ns
+   maximum step or bypass=0; the testbenches carry these points, and their
+   other cases are not yet run with them. Gear integration
+   (2.3 times the run time on a 60 us case) and chgtol=1e-16 (2.3 times, from
+   5.1) were not carried for CI time.
+
+5.4 Converter testbenches not shortened by the leaner logic
+   The logic was reworked to cut the testbench time: the comparator and
+   last-sign registers were removed from the sequencer (800 to 671
+   transistors) and the counter was rewritten around a carry chain with
+   clock gates, so that its count and outputs hold without feedback
+   multiplexers (1720 to 1385 transistors). On 60 us runs at typical the
+   system testbench took 3 % to 14 % less time and the top testbench 7 % to
+   10 % less, within the machine's run-to-run spread of about 10 %. Clock gating
+   did not pay for itself in solver time: 32 flip-flops with their clock held
+   cost as much per solver iteration as 32 clocked ones with still data
+   (57.5 s and 57.2 s on one 33 us deck), because ngspice evaluates the
+   charge model of every device at every iteration even where it bypasses
+   the current model, and the predictor iteration of each step is never
+   bypassed. A solver iteration of the top testbench costs about three times
+   one of the system testbench, in proportion to its devices, so the
+   counter's own transistors set its time, not their switching. The points
+   that remove the edge flips cost about 10 % more than points every
+   nanosecond. Both testbenches therefore take about as long as before: on
+   the slower machine 20 to 24 minutes a system run and about an hour a top
+   run with eight runs side by side, on a faster one 6 minutes and 18 to 22
+   minutes. The speed-up that the plan asks for is not
+   reached; design failure 5.3 and the testbench times in the README give
+   the figures.

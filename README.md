@@ -98,7 +98,7 @@ The files are arranged as shown below.
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a leaf block, and the parents `lifra_integrator`, `lifra_core` and `lifra` |
-| `rtl/` | `lifra_sequencer.sv` and `lifra_counter.sv` |
+| `rtl/` | `lifra_sequencer.sv`, `lifra_counter.sv` and the counter's `lifra_clock_gate.sv` |
 | `benches/` | ngspice testbenches and their measurement scripts |
 | `tools/` | gm/ID table generator, Yosys script and the JSON-to-SPICE writer |
 | `signoff/` | the locked limits, the configuration and the pending list |
