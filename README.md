@@ -31,8 +31,12 @@ ones, so every packet spends one clock in each chopper phase.
 The table below gives each row of the specification and each project row
 with its worst figure over the corners that the row names. Every figure is
 from the schematic (no block is drawn yet), from `signoff run
-signoff/lifra.toml` in the CI run of commit 2b4f99b, whose circuits and
-benches are those of this version. A row marked pending is
+signoff/lifra.toml` in the CI run of commit 2b4f99b. The logic, the
+wire loads and the solver points of the system and top testbenches have
+changed since, and the whole CI has not been run on them yet; runs of
+single testbenches outside CI with the new logic gave counts_half_scale -1
+to 0 at every corner, top count errors +0.2 (-0.45 V) and +0.4 (+0.1 V) and
+10.0 uA, with the register flips that `signoff/pending` lists. A row marked pending is
 listed in `signoff/pending` with its reason. The offset and amplifier rows
 ask for the extracted core, and they are judged on the schematic until
 lifra_amp is drawn.
