@@ -51,3 +51,21 @@ test: setup
 
 converter: logic
 	signoff sim signoff/lifra.toml top --corner typical
+
+# -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+
+PYTHON_EXE ?= $(PYTHON)
+
+.PHONY: gds layout-plot
+all: gds
+
+gds: build/gds/lifra_amp.gds
+build/gds/lifra_amp.gds: layout/lifra_amp.py
+	$(PYTHON) layout/lifra_amp.py --gds $@
+
+# the klayout module lives in the EDA tools' own Python
+layout-plot: doc/lifra_amp_layout.png
+doc/lifra_amp_layout.png: build/gds/lifra_amp.gds
+	$(PYTHON_EXE) layout/lifra_amp.py --gds $< --plot $@

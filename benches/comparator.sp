@@ -1,6 +1,10 @@
 lifra comparators decision time and supply current
 
 * -----------------------------------------------------------------------------
+* comparator.sp    decision time and current of both comparators
+* -----------------------------------------------------------------------------
+
+* -----------------------------------------------------------------------------
 * Parameters
 * -----------------------------------------------------------------------------
 .param overdrive = 5m

@@ -5,9 +5,11 @@
 * even falling edges (tzero + 2k us), CHOP toggles on odd ones and the
 * comparators strobe on rising edges. The including deck sets vin, test,
 * fire_up, fire_down (0 or 1) and slots (slots from one packet to the next).
+* shift=1 delays the packet train by one slot, so packets start with CHOP low.
 
 .param tzero=12u
 .param period={2u*slots}
+.param shift=0
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -42,9 +44,9 @@ VCHOP   CHOP_S  0  pulse(0 {vdd} {tzero+1u} 5n 5n 1.995u 4u)
 RCHOPS  CHOP_S  CHOP      100
 VTEST   TEST_S  0  {test*vdd}
 RTEST   TEST_S  TEST      100
-VUP     UP_S    0  pulse(0 {fire_up*vdd} {tzero+2u} 5n 5n 1.995u {period})
+VUP     UP_S    0  pulse(0 {fire_up*vdd} {tzero+2u+2u*shift} 5n 5n 1.995u {period})
 RUP     UP_S    FIRE_UP   100
-VDOWN   DOWN_S  0  pulse(0 {fire_down*vdd} {tzero+2u} 5n 5n 1.995u {period})
+VDOWN   DOWN_S  0  pulse(0 {fire_down*vdd} {tzero+2u+2u*shift} 5n 5n 1.995u {period})
 RDOWN   DOWN_S  FIRE_DOWN 100
 
 * -----------------------------------------------------------------------------

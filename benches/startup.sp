@@ -1,6 +1,10 @@
 lifra bias start-up from a ramped supply
 
 * -----------------------------------------------------------------------------
+* startup.sp    bias start-up from zero current
+* -----------------------------------------------------------------------------
+
+* -----------------------------------------------------------------------------
 * Parameters
 * -----------------------------------------------------------------------------
 .param ramp_fast = 1u

@@ -21,7 +21,7 @@ VHI   HIGH  0     dc {vdd} pwl(0 0 0.2u {vdd})
 * -----------------------------------------------------------------------------
 RRF   HIGH  FIRER 100
 IRON  0     FROMR 0
-XSR   DVDD DVSS FIRER FROMR SUMR DUMPR lifra_switch
+XSR   DVDD DVSS FIRER FROMR SUMR DUMPR DVDD lifra_switch
 RRS   SUMR  SUMRS 10
 VRS   SUMRS 0     {vcm_level}
 RRD   DUMPR DUMPRS 100
@@ -92,7 +92,7 @@ RF1   FIRES FIRE1 100
 VQ0R  Q0RS  0     {vcm_level}
 RQ0R  Q0RS  Q0R   100
 XRP0  Q0R   FROM0 DVSS lifra_resistor
-XQ0   DVDDS DVSS FIRE0 FROM0 SUM0 DUMP0 lifra_switch
+XQ0   DVDDS DVSS FIRE0 FROM0 SUM0 DUMP0 DVDD lifra_switch
 RQ0S  SUM0  SUM0S 10
 VQ0S  SUM0S 0     {vcm_level}
 RQ0D  DUMP0 DUMP0S 100
@@ -104,7 +104,7 @@ VQ1C  Q1CS  0     {vcm_level}
 RQ1C  Q1CS  Q1C   100
 XQI   DVDDM DVSS DVSS Q1R Q1C Q1M lifra_input
 XRP1  Q1M   FROM1 DVSS lifra_resistor
-XQ1   DVDD DVSS FIRE1 FROM1 SUM1 DUMP1 lifra_switch
+XQ1   DVDD DVSS FIRE1 FROM1 SUM1 DUMP1 DVDD lifra_switch
 RQ1S  SUM1  SUM1S 10
 VQ1S  SUM1S 0     {vcm_level}
 RQ1D  DUMP1 DUMP1S 100
@@ -169,7 +169,7 @@ echo "mux_leak_na = $&mux_leak_na"
 * -----------------------------------------------------------------------------
 * Packet charge, on-time and gate skew
 * -----------------------------------------------------------------------------
-save i(VQ0S) i(VQ1S) i(VDDS) i(VDDM) v(XQ1.GSN) v(XQ1.GDN) v(FIRES) v(HIGH)
+save i(VQ0S) i(VQ1S) i(VDDS) i(VDDM) v(XQ1.GSN) v(XQ1.GDN) v(XQ1.GMN) v(FIRES) v(HIGH)
 tran 0.1n 4u
 let q0 = 999
 let q1 = 999
@@ -181,13 +181,13 @@ let q_open = 999
 meas tran q_close integ i(VQ0S) from=0.5u to=2u
 meas tran q_open integ i(VQ0S) from=2u to=3.8u
 meas tran current_packet avg i(VQ1S) from=1.5u to=2.5u
-let switch_charge_fc = q0 * 1e15
+let held_charge_fc = q0 * 1e15
 let switch_ontime_ns = ((q1 - q0) / current_packet - 2u) * 1e9
-echo "switch_charge_fc = $&switch_charge_fc"
-let switch_charge_close_fc = q_close * 1e15
-let switch_charge_open_fc = q_open * 1e15
-echo "switch_charge_close_fc = $&switch_charge_close_fc"
-echo "switch_charge_open_fc = $&switch_charge_open_fc"
+echo "held_charge_fc = $&held_charge_fc"
+let held_charge_close_fc = q_close * 1e15
+let held_charge_open_fc = q_open * 1e15
+echo "held_charge_close_fc = $&held_charge_close_fc"
+echo "held_charge_open_fc = $&held_charge_open_fc"
 echo "switch_ontime_ns = $&switch_ontime_ns"
 
 let supply_level = 0
@@ -201,9 +201,19 @@ meas tran sum_close when v(XQ1.GSN)=$&half rise=1 td=0.5u
 meas tran dump_open when v(XQ1.GDN)=$&half fall=1 td=0.5u
 meas tran dump_close when v(XQ1.GDN)=$&half rise=1 td=0.5u
 meas tran sum_open when v(XQ1.GSN)=$&half fall=1 td=0.5u
+let main_open = 1
+let main_close = 0
+meas tran main_open when v(XQ1.GMN)=$&half fall=1 td=0.5u
+meas tran main_close when v(XQ1.GMN)=$&half rise=1 td=0.5u
 let overlap_rise = dump_open - sum_close
 let overlap_fall = sum_open - dump_close
-let switch_skew_ns = 1e9 * max(abs(overlap_rise), abs(overlap_fall))
+let gap_rise = sum_close - main_open
+let gap_fall = main_close - sum_open
+let switch_skew_ns = 1e9 * max(max(abs(overlap_rise), abs(overlap_fall)), max(abs(gap_rise), abs(gap_fall)))
+let switch_overlap_ns = 1e9 * min(overlap_rise, overlap_fall)
+let switch_gap_ns = 1e9 * min(gap_rise, gap_fall)
+echo "switch_overlap_ns = $&switch_overlap_ns"
+echo "switch_gap_ns = $&switch_gap_ns"
 let delay_close = 1
 meas tran delay_close trig v(FIRES) val=$&half rise=1 targ v(XQ1.GSN) val=$&half rise=1 td=0.5u
 let switch_delay_ns = delay_close * 1e9

@@ -1,5 +1,9 @@
 lifra system: packets over 256 clocks, counted 32 clocks after ZERO opens
 
+* -----------------------------------------------------------------------------
+* system.sp    converter core counting packets over 256 clocks
+* -----------------------------------------------------------------------------
+
 .param vin=0.25
 
 * -----------------------------------------------------------------------------

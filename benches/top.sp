@@ -1,5 +1,9 @@
 lifra top: the whole macro with its logic as kit transistors
 
+* -----------------------------------------------------------------------------
+* top.sp    whole macro with its logic as kit transistors
+* -----------------------------------------------------------------------------
+
 .param vin=0.1
 
 * -----------------------------------------------------------------------------

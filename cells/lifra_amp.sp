@@ -2,29 +2,92 @@
 * lifra_amp.sp    chopped integrator amplifier
 * -----------------------------------------------------------------------------
 
-.subckt lifra_amp AVDD AVSS INP INN OUT CHOP ZERO IBIAS
+.subckt lifra_amp AVDD AVSS INP INN OUT CHOP ZERO IBIAS DNW
+
+* -----------------------------------------------------------------------------
+* Chopper delay
+* -----------------------------------------------------------------------------
+* The comparators kick OUT, and SUM with it, on the falling clock edge that
+* moves CHOP. An input gate that leaves SUM during the kick carries its charge
+* to VCM, so the phases change only after SUM has settled (50 ns at fast_hot,
+* 220 ns at slow_cold). Each CHOP edge is timed by the falling output of its
+* own ramp cell, DP for the falling edge and DN for the rising one. The two
+* cells are identical, so both edges are delayed alike and the duty stays 50 %.
+XKN1  CHN   CHOP  AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XKP1  CHN   CHOP  AVDD AVDD sky130_fd_pr__pfet_01v8      w=0.84   l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26   ps=2.26
+XKN2  CHP   CHN   AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42    $ both cells driven by like inverters
+XKP2  CHP   CHN   AVDD AVDD sky130_fd_pr__pfet_01v8      w=0.84   l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26   ps=2.26
+
+XGS1  RPS   VBP   AVDD AVDD sky130_fd_pr__pfet_01v8      w=4      l=4    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 0.25 uA unit charges the ramp
+XGP1  RP    CHP   RPS  AVDD sky130_fd_pr__pfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XGN1  RP    CHP   AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XCG1  RP    AVSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5    $ 55 fF, 107 ns to the NMOS threshold at typical
+XHS1  DPS   VBP   AVDD AVDD sky130_fd_pr__pfet_01v8      w=1      l=4    nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58    $ weak pull-up, so the slow ramp draws no crowbar current
+XHP1  DP    RP    DPS  AVDD sky130_fd_pr__pfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XHN1  DP    RP    AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+
+XGS2  RNS   VBP   AVDD AVDD sky130_fd_pr__pfet_01v8      w=4      l=4    nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XGP2  RN    CHN   RNS  AVDD sky130_fd_pr__pfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XGN2  RN    CHN   AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XCG2  RN    AVSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XHS2  DNS   VBP   AVDD AVDD sky130_fd_pr__pfet_01v8      w=1      l=4    nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XHP2  DN    RN    DNS  AVDD sky130_fd_pr__pfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XHN2  DN    RN    AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+
+* phase latch, DN low sets PH (phase B) and DP low clears it
+XLP1  PH    DN    AVDD AVDD sky130_fd_pr__pfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XLP2  PH    PL    AVDD AVDD sky130_fd_pr__pfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XLN1  PH    DN    LH   AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XLN2  LH    PL    AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XLP3  PL    DP    AVDD AVDD sky130_fd_pr__pfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XLP4  PL    PH    AVDD AVDD sky130_fd_pr__pfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XLN3  PL    DP    LL   AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XLN4  LL    PH    AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
 
 * -----------------------------------------------------------------------------
 * Chopper phase drivers
 * -----------------------------------------------------------------------------
-XKN1  CHB   CHOP  AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
-XKP1  CHB   CHOP  AVDD AVDD sky130_fd_pr__pfet_01v8      w=0.84   l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26   ps=2.26
-XKN2  CHD   CHB   AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
-XKP2  CHD   CHB   AVDD AVDD sky130_fd_pr__pfet_01v8      w=0.84   l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26   ps=2.26
+* Both choppers break before they make. NA waits for DB, the other phase's
+* gate drive through one long inverter, and NB waits for DA. PA and PB drive
+* the NMOS switches, PAN and PBN the PMOS switches of the same phase.
+XNA1  NA    PH    AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XNA2  NA    DB    AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XPA1  NAS   PH    AVDD AVDD sky130_fd_pr__pfet_01v8      w=0.84   l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26   ps=2.26
+XPA2  NA    DB    NAS  AVDD sky130_fd_pr__pfet_01v8      w=0.84   l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26   ps=2.26
+XNB1  NB    PL    AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XNB2  NB    DA    AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XPB1  NBS   PL    AVDD AVDD sky130_fd_pr__pfet_01v8      w=0.84   l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26   ps=2.26
+XPB2  NB    DA    NBS  AVDD sky130_fd_pr__pfet_01v8      w=0.84   l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26   ps=2.26
+
+XIA1  PAN   NA    AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XJA1  PAN   NA    AVDD AVDD sky130_fd_pr__pfet_01v8      w=0.84   l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26   ps=2.26
+XIA2  PA    PAN   AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XJA2  PA    PAN   AVDD AVDD sky130_fd_pr__pfet_01v8      w=0.84   l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26   ps=2.26
+XIA3  DA    PAN   AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=1    nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42    $ dead time
+XJA3  DA    PAN   AVDD AVDD sky130_fd_pr__pfet_01v8      w=0.42   l=1    nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XIB1  PBN   NB    AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XJB1  PBN   NB    AVDD AVDD sky130_fd_pr__pfet_01v8      w=0.84   l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26   ps=2.26
+XIB2  PB    PBN   AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XJB2  PB    PBN   AVDD AVDD sky130_fd_pr__pfet_01v8      w=0.84   l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26   ps=2.26
+XIB3  DB    PBN   AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=1    nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42    $ dead time
+XJB3  DB    PBN   AVDD AVDD sky130_fd_pr__pfet_01v8      w=0.42   l=1    nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
 
 * -----------------------------------------------------------------------------
 * Input chopper
 * -----------------------------------------------------------------------------
-* Phase 0 (CHOP low) takes INN to G1, the inverting side. The 0.9 V switches sit
-* in wells tied to INP, so that their junctions leak into VCM and not into SUM.
-XIN1  INN   CHB   G1   INP  sky130_fd_pr__nfet_01v8_lvt  w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
-XIP1  INN   CHD   G1   INP  sky130_fd_pr__pfet_01v8_lvt  w=1      l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
-XIN2  INP   CHB   G2   INP  sky130_fd_pr__nfet_01v8_lvt  w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
-XIP2  INP   CHD   G2   INP  sky130_fd_pr__pfet_01v8_lvt  w=1      l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
-XIN3  INN   CHD   G2   INP  sky130_fd_pr__nfet_01v8_lvt  w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
-XIP3  INN   CHB   G2   INP  sky130_fd_pr__pfet_01v8_lvt  w=1      l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
-XIN4  INP   CHD   G1   INP  sky130_fd_pr__nfet_01v8_lvt  w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
-XIP4  INP   CHB   G1   INP  sky130_fd_pr__pfet_01v8_lvt  w=1      l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+* Phase A (CHOP low) takes INN to G1, the inverting side. Each switch is an
+* NMOS and a PMOS of one length and nearly one width, so that their channel
+* and overlap charges cancel at 0.9 V. Both sit in wells tied to INP, so that
+* their junctions leak into VCM and not into SUM. The NMOS need isolated
+* p-wells, whose deep n-well is supplied from DNW.
+XIN1  INN   PA    G1   INP  sky130_fd_pr__nfet_01v8_lvt  w=0.42   l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42    $ 1.47 fC of gate charge at fast_hot, as the PMOS
+XIP1  INN   PAN   G1   INP  sky130_fd_pr__pfet_01v8_lvt  w=0.46   l=0.35 nf=1 ad=0.133 as=0.133 pd=1.5    ps=1.5
+XIN2  INP   PA    G2   INP  sky130_fd_pr__nfet_01v8_lvt  w=0.42   l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XIP2  INP   PAN   G2   INP  sky130_fd_pr__pfet_01v8_lvt  w=0.46   l=0.35 nf=1 ad=0.133 as=0.133 pd=1.5    ps=1.5
+XIN3  INN   PB    G2   INP  sky130_fd_pr__nfet_01v8_lvt  w=0.42   l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XIP3  INN   PBN   G2   INP  sky130_fd_pr__pfet_01v8_lvt  w=0.46   l=0.35 nf=1 ad=0.133 as=0.133 pd=1.5    ps=1.5
+XIN4  INP   PB    G1   INP  sky130_fd_pr__nfet_01v8_lvt  w=0.42   l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XIP4  INP   PBN   G1   INP  sky130_fd_pr__pfet_01v8_lvt  w=0.46   l=0.35 nf=1 ad=0.133 as=0.133 pd=1.5    ps=1.5
 
 * -----------------------------------------------------------------------------
 * Input pairs
@@ -60,14 +123,14 @@ XMB2  FB2   B1    AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.6    l=2    nf=1 ad
 * -----------------------------------------------------------------------------
 * Folding-node chopper
 * -----------------------------------------------------------------------------
-XST1  FT1   CHD   ST1  AVDD sky130_fd_pr__pfet_01v8_lvt  w=1      l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
-XST2  FT2   CHD   ST2  AVDD sky130_fd_pr__pfet_01v8_lvt  w=1      l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
-XST3  FT1   CHB   ST2  AVDD sky130_fd_pr__pfet_01v8_lvt  w=1      l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
-XST4  FT2   CHB   ST1  AVDD sky130_fd_pr__pfet_01v8_lvt  w=1      l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
-XSB1  FB1   CHB   SB1  AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
-XSB2  FB2   CHB   SB2  AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
-XSB3  FB1   CHD   SB2  AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
-XSB4  FB2   CHD   SB1  AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XST1  FT1   PAN   ST1  AVDD sky130_fd_pr__pfet_01v8_lvt  w=1      l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XST2  FT2   PAN   ST2  AVDD sky130_fd_pr__pfet_01v8_lvt  w=1      l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XST3  FT1   PBN   ST2  AVDD sky130_fd_pr__pfet_01v8_lvt  w=1      l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XST4  FT2   PBN   ST1  AVDD sky130_fd_pr__pfet_01v8_lvt  w=1      l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XSB1  FB1   PA    SB1  AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XSB2  FB2   PA    SB2  AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XSB3  FB1   PB    SB2  AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
+XSB4  FB2   PB    SB1  AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
 
 * -----------------------------------------------------------------------------
 * Cascodes, floating source and class-AB control
@@ -115,6 +178,7 @@ XRNC  XNS   AVSS  AVSS sky130_fd_pr__res_high_po_0p35 l=1003
 * Reset T-switch
 * -----------------------------------------------------------------------------
 * ZM is held at INP while ZERO is low, so that the open switch leaks into VCM.
+* XRN2 and XRN3 sit in isolated p-wells on INP, over the deep n-well on DNW.
 XZN1  ZB    ZERO  AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
 XZP1  ZB    ZERO  AVDD AVDD sky130_fd_pr__pfet_01v8      w=0.84   l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26   ps=2.26
 XZN2  ZD    ZB    AVSS AVSS sky130_fd_pr__nfet_01v8      w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
@@ -125,20 +189,5 @@ XRN2  INN   ZD    ZM   INP  sky130_fd_pr__nfet_01v8_lvt  w=0.42   l=0.15 nf=1 ad
 XRP2  INN   ZB    ZM   INP  sky130_fd_pr__pfet_01v8_lvt  w=1      l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
 XRN3  INP   ZB    ZM   INP  sky130_fd_pr__nfet_01v8_lvt  w=0.42   l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42   ps=1.42
 XRP3  INP   ZD    ZM   INP  sky130_fd_pr__pfet_01v8_lvt  w=1      l=0.35 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
-
-* wire loads
-CW1   G1    AVSS 3f
-CW2   G2    AVSS 3f
-CW3   FT1   AVSS 2f
-CW4   FT2   AVSS 2f
-CW5   ST1   AVSS 2f
-CW6   ST2   AVSS 2f
-CW7   FB1   AVSS 2f
-CW8   FB2   AVSS 2f
-CW9   SB1   AVSS 2f
-CW10  SB2   AVSS 2f
-CW11  GP    AVSS 3f
-CW12  GN    AVSS 3f
-CW13  OUT   AVSS 5f
 
 .ends lifra_amp

@@ -10,7 +10,7 @@
 * -----------------------------------------------------------------------------
 XMUX    DVDD DVSS TEST VIN VCM RIN_A             lifra_input
 XRIN    RIN_A RIN_B AVSS                          lifra_resistor
-XDUMMY  DVDD DVSS DVDD RIN_B SUM VCM_DUMP         lifra_switch
+XDUMMY  DVDD DVSS DVDD RIN_B SUM VCM_DUMP AVDD    lifra_switch
 
 * -----------------------------------------------------------------------------
 * Reset paths
@@ -18,22 +18,31 @@ XDUMMY  DVDD DVSS DVDD RIN_B SUM VCM_DUMP         lifra_switch
 * RpN pulls charge out of SUM, so it raises OUT and is counted up.
 XCOPYN  DVDD DVSS DVSS VREFN VCM RPN_A            lifra_input
 XRPN    RPN_A RPN_B AVSS                          lifra_resistor
-XSWN    DVDD DVSS FIRE_UP RPN_B SUM VCM_DUMP      lifra_switch
+XSWN    DVDD DVSS FIRE_UP RPN_B SUM VCM_DUMP AVDD lifra_switch
 
 XCOPYP  DVDD DVSS DVSS VREFP VCM RPP_A            lifra_input
 XRPP    RPP_A RPP_B AVSS                          lifra_resistor
-XSWP    DVDD DVSS FIRE_DOWN RPP_B SUM VCM_DUMP    lifra_switch
+XSWP    DVDD DVSS FIRE_DOWN RPP_B SUM VCM_DUMP AVDD lifra_switch
 
 * -----------------------------------------------------------------------------
 * Amplifier and Ci
 * -----------------------------------------------------------------------------
-XAMP    AVDD AVSS VCM SUM OUT CHOP ZERO IBIAS     lifra_amp
+XAMP    AVDD AVSS VCM SUM OUT CHOP ZERO IBIAS AVDD lifra_amp
 
-* four 5 pF units, met3 bottom plate on OUT
-XCI1    SUM OUT  sky130_fd_pr__cap_mim_m3_1  w=49.85 l=49.85
-XCI2    SUM OUT  sky130_fd_pr__cap_mim_m3_1  w=49.85 l=49.85
-XCI3    SUM OUT  sky130_fd_pr__cap_mim_m3_1  w=49.85 l=49.85
-XCI4    SUM OUT  sky130_fd_pr__cap_mim_m3_1  w=49.85 l=49.85
+* twelve 1.67 pF units in a 3 by 4 array, met3 bottom plate on OUT
+* Sides stay under 30 um to keep clear of the kit's 40 um capm limit.
+XCI1   SUM OUT  sky130_fd_pr__cap_mim_m3_1  w=28.78 l=28.78
+XCI2   SUM OUT  sky130_fd_pr__cap_mim_m3_1  w=28.78 l=28.78
+XCI3   SUM OUT  sky130_fd_pr__cap_mim_m3_1  w=28.78 l=28.78
+XCI4   SUM OUT  sky130_fd_pr__cap_mim_m3_1  w=28.78 l=28.78
+XCI5   SUM OUT  sky130_fd_pr__cap_mim_m3_1  w=28.78 l=28.78
+XCI6   SUM OUT  sky130_fd_pr__cap_mim_m3_1  w=28.78 l=28.78
+XCI7   SUM OUT  sky130_fd_pr__cap_mim_m3_1  w=28.78 l=28.78
+XCI8   SUM OUT  sky130_fd_pr__cap_mim_m3_1  w=28.78 l=28.78
+XCI9   SUM OUT  sky130_fd_pr__cap_mim_m3_1  w=28.78 l=28.78
+XCI10  SUM OUT  sky130_fd_pr__cap_mim_m3_1  w=28.78 l=28.78
+XCI11  SUM OUT  sky130_fd_pr__cap_mim_m3_1  w=28.78 l=28.78
+XCI12  SUM OUT  sky130_fd_pr__cap_mim_m3_1  w=28.78 l=28.78
 
 * wire loads
 CWSUM   SUM    AVSS  30f

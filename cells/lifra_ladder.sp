@@ -23,10 +23,18 @@ XR10  N9        VREFN     SUB  sky130_fd_pr__res_high_po  w=0.35 l=125
 * -----------------------------------------------------------------------------
 * Tap decoupling
 * -----------------------------------------------------------------------------
-XCH1  VTH_HIGH  SUB  sky130_fd_pr__cap_mim_m3_1  w=50 l=50    $ 10 pF a tap, so kickback moves the tap by less than 2 mV
-XCH2  VTH_HIGH  SUB  sky130_fd_pr__cap_mim_m3_1  w=50 l=50
-XCL1  VTH_LOW   SUB  sky130_fd_pr__cap_mim_m3_1  w=50 l=50
-XCL2  VTH_LOW   SUB  sky130_fd_pr__cap_mim_m3_1  w=50 l=50
+XCH1  VTH_HIGH  SUB  sky130_fd_pr__cap_mim_m3_1  w=28.85 l=28.85    $ 10 pF a tap in 30 um units, so kickback moves the tap by less than 2 mV
+XCH2  VTH_HIGH  SUB  sky130_fd_pr__cap_mim_m3_1  w=28.85 l=28.85
+XCH3  VTH_HIGH  SUB  sky130_fd_pr__cap_mim_m3_1  w=28.85 l=28.85
+XCH4  VTH_HIGH  SUB  sky130_fd_pr__cap_mim_m3_1  w=28.85 l=28.85
+XCH5  VTH_HIGH  SUB  sky130_fd_pr__cap_mim_m3_1  w=28.85 l=28.85
+XCH6  VTH_HIGH  SUB  sky130_fd_pr__cap_mim_m3_1  w=28.85 l=28.85
+XCL1  VTH_LOW   SUB  sky130_fd_pr__cap_mim_m3_1  w=28.85 l=28.85
+XCL2  VTH_LOW   SUB  sky130_fd_pr__cap_mim_m3_1  w=28.85 l=28.85
+XCL3  VTH_LOW   SUB  sky130_fd_pr__cap_mim_m3_1  w=28.85 l=28.85
+XCL4  VTH_LOW   SUB  sky130_fd_pr__cap_mim_m3_1  w=28.85 l=28.85
+XCL5  VTH_LOW   SUB  sky130_fd_pr__cap_mim_m3_1  w=28.85 l=28.85
+XCL6  VTH_LOW   SUB  sky130_fd_pr__cap_mim_m3_1  w=28.85 l=28.85
 
 * wire loads
 CW1   N1     SUB  2f

@@ -12,8 +12,9 @@ lifra design review
 The plan was reviewed against the specification before design work began,
 and a second set of cases (S1 to S3) was later worked out from the plan and
 the specification by reading alone. The landed circuits were then reviewed
-with simulations of their own (C1 to C8). C5 and C6 are closed here; the
-other C findings are not worked yet and stand in ``signoff/pending``. Each finding is listed below with its failing case, its
+with simulations of their own (C1 to C8). Every C finding is worked here.
+C1, C2 and C4 leave rows that are not met at every corner, and C6 leaves
+flips in one system case, and these stand in ``signoff/pending``. Each finding is listed below with its failing case, its
 severity, the fix and the test or run that covers it. Where the test is not
 built yet, the part that will carry it is named and the item stands in
 ``signoff/pending``.
@@ -54,15 +55,17 @@ built yet, the part that will carry it is named and the item stands in
      - Two-clock slots. Packets start on even falling edges and the chopper
        toggles on odd ones, so every packet spends one clock in each phase.
      - Project row gain_error_sparse on ``gain`` at vin = +/-62.5 mV (one
-       packet in sixteen clocks). The deck that adds 5 mV in series with the
-       amplifier input is not built yet and stands in the pending list.
+       packet in sixteen clocks). ``offset_step`` puts 5 mV between the input
+       chopper and the gates of XM1N and XM1P and runs the gain testbench at
+       +/-62.5 mV with and without it; project row offset_step_gain holds the
+       shift within +/-0.05 % at every corner.
    * - R4
      - The gain figure taken from one packet's integrator step holds the
        amplifier's offset of that chopper phase.
      - medium
      - The gain figure is D_A/(D_B - D_A) over the same whole chopper periods.
      - ``benches/drift.py`` with its tests (known drifts, both signs, missing
-       and garbled input); the 5 mV deck of R3 is pending.
+       and garbled input); ``offset_step`` of R3.
    * - R5
      - The first plan's CI time did not close within 120 CPU minutes.
      - high
@@ -85,8 +88,9 @@ built yet, the part that will carry it is named and the item stands in
      - ``system`` and ``top`` first counted from the first slot after ZERO
        opened, which read two to three counts short because OUT starts at
        VCM (design failure 5.2). Both now count from 32 clocks after ZERO
-       opens. The recovery deck with OUT forced to each rail is not built yet
-       (pending).
+       opens. ``recovery`` holds OUT at 0.1 V or 1.7 V through 10 Ohm while
+       RESET_N is low, at -0.45 V and +0.45 V, and project row reset_recovery
+       holds the first window within +/-2 counts (typical).
    * - R8
      - OVERFLOW was cleared with the count, so a saturated count was read with
        OVERFLOW low.
@@ -126,6 +130,59 @@ built yet, the part that will carry it is named and the item stands in
      - The gated INL uses the kit's stated coefficient, the zero-coefficient
        figure is the note, and part of the INL budget is kept for the term.
      - Comes with the model (pending, rule recorded there).
+   * - C1
+     - Probed in the converter at fast_hot, every packet left about -5.5 fC
+       in SUM whatever its sign, a sign-dependent gain near 0.22 %. The
+       switch testbench read +0.74 fC because its SUM was held by 10 Ohm.
+     - high
+     - The in-situ testbench showed the cause: the comparators' reset kicks
+       OUT, and SUM through Ci, by about 19 mV on every falling edge, and the
+       make-before-break overlap shorted that kick into DUMP. The DUMP side is
+       now a main gate matched to the SUM side and a weak bridging gate, and
+       only the weak gate overlaps the SUM gate. The SUM NMOS is widened to
+       cancel the kick's charge.
+     - ``packet_charge`` runs no packets, 2 us packets and 4 us packets of
+       both signs on the real amplifier and Ci and prints the edge charge
+       (row switch_charge): -0.42 and +0.61 fC at fast_hot, -0.80 and
+       -0.22 fC at typical, -1.68 and -1.20 fC at slow_cold, which misses
+       and stands pending.
+   * - C2
+     - The input chopper pumped about -0.475 fC a toggle into SUM at
+       fast_hot, about -106 uV.
+     - high
+     - Both choppers now break before they make, from non-overlapping
+       phases, and the input switches' NMOS and PMOS carry equal gate charge.
+       The runs showed that most of the charge came from toggling during the
+       comparators' kick on the same falling edge, so each CHOP edge is
+       delayed by an identical ramp cell until SUM has settled (51 ns at
+       fast_hot, 223 ns at slow_cold).
+     - ``offset`` prints sum_charge_running_fc and sum_charge_held_fc: the
+       charge into SUM over the window fell from -7.1 to +0.25 fC at
+       fast_hot. The offset row then read -12 to +206 uV over ten samples at
+       fast_hot, from an unchopped cascode error, and stands pending.
+   * - C3
+     - The gain figure D_A/(D_B - D_A) also holds the residual offset as
+       Vos/vin and the sign asymmetry of the packet charge: at fast_hot it
+       read -0.354 and +0.540 % at -/+62.5 mV while the means were +0.09 %.
+     - medium
+     - The figure stays, as the stricter reading of each polarity, and is
+       closed in the circuit through C1 and C2. A fourth run with no packets
+       and TEST high gives the offset drift alone, which is subtracted for an
+       offset-free gain printed beside the figure.
+     - ``gain`` prints gain_offset_free_pct, unjudged, the mean over both
+       chopper alignments; ``benches/drift.py`` tests it with a still run
+       whose drift is all offset.
+   * - C4
+     - amp_loop biased the amplifier with an ideal 0.5 uA while lifra_bias
+       gives 0.38 uA at slow_cold, and took the DC gain with OUT at 0.9 V
+       only.
+     - medium
+     - amp_loop is biased from lifra_bias and loaded as in the integrator,
+       and takes gain, margin and unity-gain frequency with OUT at 0.6, 0.9
+       and 1.2 V in both chopper phases.
+     - ``amp_loop`` at every corner (rows amp_dc_gain, amp_phase_margin,
+       amp_unity_gain). The unity-gain frequency reads 8.85 MHz at
+       slow_cold, under 10 MHz, and stands pending.
    * - C5
      - The logic testbench could not fail a pulse lost at SAMPLE: a counter
        that restarts at 0 instead of with the pulse of the capture cycle gave
@@ -149,6 +206,27 @@ built yet, the part that will carry it is named and the item stands in
        system and top testbenches (design failure 5.3).
      - Project rows register_flips_system (every corner, +/-0.25 V) and
        register_flips_top (typical, -0.45 V and +0.1 V), at most 0.
+   * - C7
+     - With one packet every two slots the packet period is a whole chopper
+       period, so every packet of the gain testbench started with CHOP high,
+       while the converter starts packets in both phases.
+     - medium
+     - The gain testbench runs the pattern twice, the second time shifted by
+       one slot so that packets start with CHOP low, each against the
+       no-packet run over its own window, and takes the worse figure.
+     - ``gain`` prints gain_chop_high_pct and gain_chop_low_pct, and
+       gain_error_pct is the one of larger magnitude (rows gain_error,
+       gain_error_mismatch, gain_error_sparse); ``benches/drift.py`` tests the
+       pick with unequal alignments in both orders.
+   * - C8
+     - Eight NMOS have a body off the substrate and need isolated p-wells in
+       deep n-well, whose supply was no port; Ci and the ladder used MIM units
+       of 49.85 and 50 um a side, above the kit's 40 um capm limit.
+     - low
+     - lifra_amp and lifra_switch get a last port DNW for the deep n-well,
+       tied to AVDD in lifra_integrator. Ci is twelve 28.78 um units and each
+       ladder tap six 28.85 um units, the same areas within 0.1 %.
+     - DRC and LVS of the drawn lifra_amp (signoff/lifra_amp.toml).
    * - S4
      - The logic rework removes the comparator registers, so OVERLOAD from
        both comparators high is taken from the comparators' own outputs one

@@ -172,8 +172,20 @@ Each note gives the cause and the fix.
    restarts ngspice with a short first-order step, gave 0 flips and 0 counts
    in the worst case (slow_cold, -0.25 V) at 1.12 times its run time, against
    0 flips at 2.2 times with reltol=1e-4 and 2 or 3 flips with a 20 ns
-   maximum step or bypass=0; the testbenches carry these points, and their
-   other cases are not yet run with them. Gear integration
+   maximum step or bypass=0; the testbenches carry these points. With them
+   the CI run of 260d03b gave 0 flips in both top runs and in four of the six
+   system cases, but 14 at fast_hot and +0.25 V. A run of that case that saved
+   every sequencer net showed one mechanism for all 14: within one 0.8 ns
+   step, 30 ns after a rising edge, the low comparator's output rose 1.7 V,
+   the fire_up flip-flop's master followed its new data, and the solver put
+   that dfrtn_1's closed slave latch in its other state for the one step, so
+   fire_up dipped to 0.1 V and came back 1 ns later. The steps around it were
+   0.2 to 1.4 ns, so finer decision points do not reach it. Neither 20 fF
+   on the comparator outputs (against 5 fF) nor output inverters of 1 and
+   2 um length in both comparators, each tried on a 160 us run of that case,
+   removed the dips. The count was
+   right, and the project row register_flips_system stands pending with
+   this figure. Gear integration
    (2.3 times the run time on a 60 us case) and chgtol=1e-16 (2.3 times, from
    5.1) were not carried for CI time.
 
@@ -200,3 +212,63 @@ Each note gives the cause and the fix.
    minutes. The speed-up that the plan asks for is not
    reached; design failure 5.3 and the testbench times in the README give
    the figures.
+
+6. Repairs of the first circuits
+================================
+
+6.1 Comparator kick carried into SUM by the switches
+   The in-situ packet testbench showed that the comparators' reset kicks OUT,
+   and SUM through Ci, by about 19 mV on every falling clock edge, then
+   -11 to -18 mV for 20 to 40 ns at fast_hot. Packet edges fall on the same
+   edges, and the make-before-break overlap of two 0.6 kOhm gates shorted the
+   kicked SUM into DUMP: -6.6 and -5.8 fC a packet with the comparators,
+   -0.89 and -0.02 fC without them. Only a weak bridging gate now overlaps
+   the SUM gate, and the SUM NMOS is widened so that its extra channel charge
+   cancels the kick, which holds at fast_hot and typical but not at
+   slow_cold.
+
+6.2 Weak DUMP side alone
+   A weak DUMP gate alone gave a sign-dependent error of about 1.2 fC,
+   because with unequal SUM and DUMP resistance FROM's idle voltage moved by
+   I times the difference and Rp's own capacitance was recharged from SUM at
+   each packet. A main DUMP gate matched to the SUM side was kept.
+
+6.3 Chopper toggling during the comparator kick
+   With non-overlapping chopper phases INN still delivered -7.1 fC over the
+   offset window at fast_hot, and +0.03 fC with the comparator clock held.
+   CHOP toggles on the falling edge on which the comparators kick OUT and
+   SUM, and an input gate that leaves SUM during the kick takes its charge to
+   VCM. Each CHOP edge is now delayed by its own ramp cell until SUM has
+   settled, and the two cells are identical, so the duty stays at 50 %.
+   The delay has its own cost: at slow_cold it is 223 ns, so a packet spends
+   1.22 us in one chopper phase and 0.78 us in the other, and 5 mV of
+   amplifier offset moves the gain figure by 0.241 % (row offset_step_gain,
+   pending), against 0.042 % at typical.
+
+6.4 Delay line with unequal edges
+   The first chopper delay, four current-starved inverters, delayed the two
+   CHOP edges 11 to 14 ns apart at fast_hot, because its first stage saw
+   CHOP's slower edge in one direction. One ramp cell for each edge, each
+   driven by a like inverter, brought the difference to 1.2 ns.
+
+6.5 Offset uncovered by the chopper repair
+   Once the pumped charge was gone, fast_hot read -12 to +206 uV over ten
+   samples, against -159 to -14 uV before. About +75 uV of it is not
+   chopped: at fast_hot the cascode drains sit 0.25 V apart and XC2B has
+   only 0.1 V across it, so the cascode sources, outside the folding
+   chopper, differ by 3 to 4 mV. Low-threshold folding sinks (2/0.5) cut the
+   nominal part to -38 uV but raised the raw offset; 4/1 sinks cost the phase
+   margin (48.6 deg). Neither was kept, and the row stands pending.
+
+6.6 Drawn amplifier slower than its schematic
+   The drawn lifra_amp passes DRC and LVS, but on its extracted netlist the
+   amplifier loop has a phase margin of 26.8 deg at fast_hot and 7.5 MHz at
+   slow_cold, against 58.0 deg and 8.8 MHz on the schematic. Which extracted
+   capacitances move the poles has not been traced yet, so the converter
+   configuration still judges the schematic.
+
+6.7 Held chopper that ran
+   In the offset testbench's held run, ``alter`` of the chopper source
+   placed before ``reset`` was lost and the chopper ran. A check that CHOP
+   stays still in the held run caught it, and the alter now follows the
+   reset.

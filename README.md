@@ -91,7 +91,7 @@ make test
 ```
 
 `bash .ci/run` does what CI does: it installs the Python packages, builds
-the gm/ID tables and the logic netlists, runs the tests, runs
+the gm/ID tables, the logic netlists and the amplifier's GDS, runs the tests, runs
 `signoff run` on every configuration in `signoff/` and prints
 `signoff/pending`.
 
@@ -105,9 +105,10 @@ The files are arranged as shown below.
 | `rtl/` | `lifra_sequencer.sv`, `lifra_counter.sv` and the counter's `lifra_clock_gate.sv` |
 | `benches/` | ngspice testbenches and their measurement scripts |
 | `tools/` | gm/ID table generator, Yosys script and the JSON-to-SPICE writer |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `signoff/` | the locked limits, the converter's configuration, the drawn amplifier's configuration `lifra_amp.toml`, the pending list, and in `crossings/` a configuration for the range crossings that CI does not run |
+| `layout/` | `lifra_amp.py`, the gdstk script that draws the amplifier into `build/gds/lifra_amp.gds` |
 | `tests/` | tests of the scripts, planted faults in `tests/faults/` |
-| `doc/` | design review table and design failures |
+| `doc/` | design review table, design failures, range crossings, and the layout plot `lifra_amp_layout.png`, made by `make layout-plot` from the built GDS |
 | `model/` | the error and noise model, not written yet |
 
 ## 4. Testbench times
