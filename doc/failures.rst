@@ -183,7 +183,15 @@ Each note gives the cause and the fix.
    0.2 to 1.4 ns, so finer decision points do not reach it. Neither 20 fF
    on the comparator outputs (against 5 fF) nor output inverters of 1 and
    2 um length in both comparators, each tried on a 160 us run of that case,
-   removed the dips. The count was
+   removed the dips. In the CI run of dd8f010, with the reworked switch and
+   chopper, the same case had one such dip, and slow_cold at +0.25 V had a
+   second kind: fire_down and pulse_down rose together 167 ns after a falling
+   edge with no down packet due, and the count read -1. The other four cases
+   had no flip. The top run at +0.1 V had one as well: burst_6 rose 96.6 ns
+   after a falling edge and raised OVERLOAD. Both of these came near the
+   moment when the amplifier's delayed chopper phases change (107 ns after
+   the falling edge at typical, 223 ns at slow_cold), where the testbenches
+   carry no solver points yet. The count was
    right, and the project row register_flips_system stands pending with
    this figure. Gear integration
    (2.3 times the run time on a 60 us case) and chgtol=1e-16 (2.3 times, from

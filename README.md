@@ -30,47 +30,46 @@ ones, so every packet spends one clock in each chopper phase.
 
 The table below gives each row of the specification and each project row
 with its worst figure over the corners that the row names. Every figure is
-from the schematic (no block is drawn yet), from `signoff run
-signoff/lifra.toml` in the CI run of commit 2b4f99b. The logic, the
-wire loads and the solver points of the system and top testbenches have
-changed since, and the whole CI has not been run on them yet; runs of
-single testbenches outside CI with the new logic gave counts_half_scale -1
-to 0 at every corner, top count errors +0.2 (-0.45 V) and +0.4 (+0.1 V) and
-10.0 uA, with the register flips that `signoff/pending` lists. A row marked pending is
-listed in `signoff/pending` with its reason. The offset and amplifier rows
-ask for the extracted core, and they are judged on the schematic until
-lifra_amp is drawn.
+from the schematic, from the run of `.ci/run` on a clean clone of commit
+dd8f010 on this eight-core machine. That run failed: its planted fault
+swapped_fire no longer applied to the reworked integrator, and the rows
+overload_in_range and register_flips_top failed before they were listed in
+`signoff/pending`. The patch and the list were mended after it. The drawn
+amplifier (section 5) is not yet used by these rows. A row marked pending
+is listed in `signoff/pending` with its reason. The margin is the distance
+to the nearer limit as a share of the limit.
 
-| Row | Limit | Figure | Corners | State |
-|---|---|---|---|---|
-| supply_current | at most 16 uA | 10.2 uA (-0.45 V); 9.9 uA at +0.1 V | typical, -0.45 V and +0.1 V | met |
-| function_typical | within +/-2 counts | -0.8 (-0.45 V); +0.4 at +0.1 V | typical, -0.45 V and +0.1 V | met |
-| counts_half_scale | within +/-2 counts | +9 (fast_hot, -0.25 V); 0 and 0 at typical and slow_cold, -1 at fast_hot +0.25 V | every corner, +/-0.25 V | pending |
-| offset | within +/-150 uV | -166 uV (fast_hot, sample 8); typical -91 to +72, slow_cold -73 to +125 | every corner, 10 samples | pending |
-| gain_error | within +/-0.5 % | +0.363 % (fast_hot, -0.25 V) | every corner, +/-0.25 V | met |
-| gain_error_mismatch | within +/-0.5 % | +0.378 % (sample 8, -0.25 V) | typical, 10 samples | met |
-| amp_dc_gain | at least 66 dB | 100.9 dB (fast_hot) | every corner | met |
-| amp_phase_margin | at least 55 deg | 66.1 deg (fast_hot) | every corner | met |
-| bias_startup | at most 50 us | 4.96 us (typical) | every corner, 1 us and 200 us ramps | met |
-| inl, model_agreement, input_noise | | not built | | pending |
-| logic_bench, logic_reset | 0 | 0 and 0 | RTL | met |
-| flow rows | | not built | | pending |
-| gain_error_sparse (project) | within +/-0.5 % | +0.540 % (fast_hot, -62.5 mV) | every corner, +/-62.5 mV | pending |
-| overload_in_range (project) | OVERLOAD low | low at both inputs | typical, -0.45 V and +0.1 V | met |
-| amp_unity_gain (project) | 10 to 25 MHz | 11.9 to 14.9 MHz | every corner | met |
-| comparator_decision (project) | at most 200 ns | 72.5 ns (fast_hot) | every corner | met |
-| switch_ron (project) | at most 5 kOhm | 1.50 kOhm (slow_cold) | every corner | met |
-| switch_charge (project) | within +/-1 fC | +0.76 fC (typical) | every corner | met |
-| switch_skew (project) | at most 1 ns | 0.48 ns (slow_cold) | every corner | met |
-| mux_ron (project) | at most 100 Ohm | 75.2 Ohm (slow_cold) | every corner | met |
-| mux_leak (project) | at most 0.5 nA | 0.26 nA (fast_hot) | every corner | met |
-| resistor_match (project) | sigma at most 0.06 % | 0.034 % (sample sigma) | typical, 10 samples | met |
+| Row | Limit | Worst figure | Corners | Margin | State |
+|---|---|---|---|---|---|
+| supply_current | at most 16 uA | 10.14 uA (-0.45 V); 9.67 uA at +0.1 V | typical, -0.45 V and +0.1 V | 37 % | met |
+| function_typical | within +/-2 counts | +0.4 (+0.1 V); +0.2 at -0.45 V | typical | 80 % | met |
+| counts_half_scale | within +/-2 counts | -1 (slow_cold, +0.25 V); 0 elsewhere | every corner, +/-0.25 V | 50 % | met |
+| offset | within +/-150 uV | +207 uV (fast_hot, sample 2); typical -102 to +104, slow_cold -141 to +121 | every corner, 10 samples | none | pending |
+| gain_error | within +/-0.5 % | +0.131 % (slow_cold, -0.25 V) | every corner, +/-0.25 V | 74 % | met |
+| gain_error_mismatch | within +/-0.5 % | +0.200 % (sample 6, -0.25 V) | typical, 10 samples | 60 % | met |
+| amp_dc_gain | at least 66 dB | 95.2 dB (fast_hot) | every corner, OUT at 0.6, 0.9 and 1.2 V | 44 % | met |
+| amp_phase_margin | at least 55 deg | 58.0 deg (fast_hot) | every corner | 5 % | met |
+| bias_startup | at most 50 us | 4.96 us (typical) | every corner, 1 us and 200 us ramps | 90 % | met |
+| inl, model_agreement, input_noise | | not built | | | pending |
+| logic_bench, logic_reset | 0 | 0 and 0 | RTL | | met |
+| flow rows | | not built | | | pending |
+| gain_error_sparse (project) | within +/-0.5 % | +0.230 % (fast_hot, +62.5 mV) | every corner, +/-62.5 mV | 54 % | met |
+| offset_step_gain (project) | within +/-0.05 % | +0.241 % (slow_cold); +0.042 % typical | every corner | none | pending |
+| reset_recovery (project) | within +/-2 counts | +0.2 and -0.2 (either hold) | typical, +/-0.45 V, OUT held at 0.1 V and 1.7 V | 90 % | met |
+| overload_in_range (project) | OVERLOAD low | high at +0.1 V (register flip), low at -0.45 V | typical | none | pending |
+| register_flips_system (project) | 0 | 2 (fast_hot and slow_cold, +0.25 V) | every corner, +/-0.25 V | none | pending |
+| register_flips_top (project) | 0 | 1 (+0.1 V) | typical | none | pending |
+| amp_unity_gain (project) | 10 to 25 MHz | 8.85 MHz (slow_cold) | every corner, on lifra_bias | none | pending |
+| comparator_decision (project) | at most 200 ns | 72.5 ns (fast_hot) | every corner | 64 % | met |
+| switch_ron (project) | at most 5 kOhm | 2.09 kOhm (slow_cold) | every corner | 58 % | met |
+| switch_charge (project) | within +/-1 fC | -1.71 fC (slow_cold, in situ) | every corner | none | pending |
+| switch_skew (project) | at most 1 ns | 0.905 ns (slow_cold) | every corner | 10 % | met |
+| mux_ron (project) | at most 100 Ohm | 75.2 Ohm (slow_cold) | every corner | 25 % | met |
+| mux_leak (project) | at most 0.5 nA | 0.259 nA (fast_hot) | every corner | 48 % | met |
+| resistor_match (project) | sigma at most 0.06 % | 0.034 % (sample sigma) | typical, 10 samples | 43 % | met |
 
-Over the corners each comparator draws 0.21 to 0.36 uA and the bias block
-0.83 to 1.57 uA with its outputs (comparator and startup testbenches,
-schematic, same run). The comparators exceed their 0.3 uA budget at
-fast_hot, and the bias block its 1.5 uA budget, which the 16 uA row at
-typical does not see.
+The specification asks for 20 % margin where it can be had. Phase margin
+(5 %) and switch skew (10 %) have less, besides the rows that are pending.
 
 ## 2. Setting up and running
 
@@ -113,22 +112,43 @@ The files are arranged as shown below.
 
 ## 4. Testbench times
 
-The table below gives the wall time of one run of each testbench in the CI
-run of commit 2b4f99b on eight cores, where signoff ran up to eight
-simulations side by side. That whole CI took 32 minutes and 160 CPU minutes,
-against the plan's aim of 120 CPU minutes, so on a two-core machine it would
-take about 80 minutes.
+The run of `.ci/run` on a clean clone of dd8f010, alone on this eight-core
+machine, took 44 minutes (2617 s), where signoff ran up to eight simulations side by side.
+The specification's 30 minutes on eight cores is not reached, and machines
+differ: a clean clone of an earlier commit took 70 minutes on another
+eight-core machine. The table gives the wall time of one run of each
+testbench in that CI run, read from the times of its run folders.
 
 | Testbench | Runs | Time a run |
 |---|---|---|
-| top | 2 | 29 to 31 min |
-| system | 6 | 10 min |
-| offset | 30 | 1.0 min |
-| gain | 32 | 0.5 min |
-| switch | 3 | 40 s |
-| comparator | 3 | 11 s |
-| amp_loop, startup, resistor_match, logic | 3, 3, 10, 1 | a few seconds |
+| top | 2 | 32 to 35 min |
+| system | 6 | 10 to 11 min |
+| recovery | 4 | 10 min |
+| offset | 30 | about 2.5 min |
+| offset_step | 3 | about 4 min |
+| gain | 32 | about 1 min |
+| packet_charge | 3 | about 2 min |
+| switch, comparator, amp_loop, startup, resistor_match, logic | 3, 3, 3, 3, 10, 1 | under a minute |
 
-The top and system testbenches carry a point every nanosecond on each clock
-edge and chgtol=1e-15, which the transistor-level flip-flops need (design
-failure 5.1 in doc/failures.rst), at about 1.4 times the run time.
+The top and system testbenches carry solver points through each clock edge
+and after each rising edge, which the transistor-level flip-flops need
+(design failure 5.3 in doc/failures.rst). Their logic was reworked to run
+faster, which it did not do (design failure 5.4), so top is the long pole.
+
+## 5. Drawn amplifier
+
+lifra_amp is drawn by `layout/lifra_amp.py` with gdstk. The input pairs are
+interdigitated AABBBBAA with dummies, the folding sources common-centroid,
+and the cascode halves and chopper switches mirrored about the centre line.
+The input chopper's NMOS and the ZERO switch's NMOS on INP sit in an
+isolated p-well whose deep n-well is tied to the DNW port. The cell is
+45.9 um by 168.7 um (7744 um2). `signoff/lifra_amp.toml` checks it with
+DRC, LVS and the open-loop DC gain of its extracted netlist, which CI runs:
+108.8 dB at typical, 109.9 dB at slow_cold and 100.6 dB at fast_hot
+(extracted, CI run of dd8f010).
+On the extracted netlist the amplifier loop has too little phase margin
+(26.8 deg at fast_hot), so `signoff/lifra.toml` still judges the schematic,
+as `signoff/pending` records. The plot below is made by `make layout-plot`
+from the built GDS.
+
+![lifra_amp layout](doc/lifra_amp_layout.png)
