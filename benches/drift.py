@@ -39,14 +39,6 @@ def read_values(text, names):
     return values
 
 
-def drift_ratio(values):
-    drift_a = values["out_a_end"] - values["out_a_start"]
-    drift_b = values["out_b_end"] - values["out_b_start"]
-    if drift_b == drift_a:
-        raise ValueError("the two runs drift alike, so the ratio is undefined")
-    return drift_a / (drift_b - drift_a)
-
-
 def run_drift(values, run):
     return values[f"out_{run}_end"] - values[f"out_{run}_start"]
 
@@ -79,9 +71,7 @@ def sum_charges(values):
         raise ValueError("no current through Rin in the step run")
     window = values["window_us"] * 1e-6
     rin = values["rin_volt_b"] / values["rin_amp_b"]
-    drift_a = values["out_a_end"] - values["out_a_start"]
-    drift_b = values["out_b_end"] - values["out_b_start"]
-    drift_c = values["out_c_end"] - values["out_c_start"]
+    drift_a, drift_b, drift_c = (run_drift(values, run) for run in "abc")
     if drift_a == drift_b:
         raise ValueError("the two runs drift alike, so Ci is undefined")
     charge_rin_a = window * (values["vcm_a"] - values["sum_a"]) / rin
@@ -97,7 +87,7 @@ def figures(kind, text):
         return gain_figures(read_values(text, GAIN_NAMES))
     if kind == "offset":
         values = read_values(text, NAMES + ["step_uv"] + CHARGE_NAMES)
-        results = {"offset_uv": values["step_uv"] * drift_ratio(values)}
+        results = {"offset_uv": values["step_uv"] * gain_ratio(values, "a", "b")}
         results.update(sum_charges(values))
         return results
     raise ValueError(f"unknown figure kind {kind}")
